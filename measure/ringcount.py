@@ -1,0 +1,59 @@
+"""Window exits of the pass gate's ring: the count that the sequencer should latch.
+
+An exit is G - GF rising through +10 mV or falling through -10 mV; the same side re-arms once the
+difference is back inside by the hysteresis, as the window comparator does. The top bench writes
+`wrdata top.dat v(g) v(gf)` and, in top.par, the sequencer's latched `count`, and `fire_s` and
+`done_s`, the times that bound its counting window. The count saturates as COUNT does.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from measure.wrdata import MeasureError, read_columns, read_settings
+
+THRESHOLD = 0.010
+HYSTERESIS = 0.003
+SATURATION = 31
+
+
+def window_exits(times, differences, start, stop, threshold=THRESHOLD, hysteresis=HYSTERESIS):
+    """Exits of `differences` beyond +-threshold from start to stop (seconds)."""
+    if threshold <= 0 or not 0 <= hysteresis < threshold:
+        raise MeasureError(f"a window of +-{threshold:g} V with {hysteresis:g} V of hysteresis is not a window")
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is outside the run ({times[0]:g} to {times[-1]:g} s)")
+    high = low = False
+    count = 0
+    for time, difference in zip(times, differences):
+        if time < start:
+            continue
+        if time > stop:
+            break
+        if not high and difference > threshold:
+            high, count = True, count + 1
+        elif high and difference < threshold - hysteresis:
+            high = False
+        if not low and difference < -threshold:
+            low, count = True, count + 1
+        elif low and difference > -threshold + hysteresis:
+            low = False
+    return count
+
+
+def main(folder):
+    times, (gate, filtered) = read_columns(Path(folder, "top.dat"), 2)
+    latched, start, stop = read_settings(Path(folder, "top.par"), ["count", "fire_s", "done_s"])
+    if latched != int(latched) or not 0 <= latched <= SATURATION:
+        raise MeasureError(f"the latched count {latched:g} is not a count of 0 to {SATURATION}")
+    differences = [g - f for g, f in zip(gate, filtered)]
+    counted = min(window_exits(times, differences, start, stop), SATURATION)
+    print(f"ring_count = {counted}")
+    print(f"count_error = {abs(counted - int(latched))}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    except (MeasureError, KeyError) as error:
+        sys.exit(f"ringcount: {error}")
