@@ -134,7 +134,7 @@ def main(paths):
         name, ports, devices = parse(path)
         if name != path.stem:
             raise CellError(f"{path}: the subcircuit is named {name}, not {path.stem}")
-        path.with_suffix(".sch").write_text(schematic(name, ports, devices, path.as_posix()))
+        path.with_suffix(".sch").write_text(schematic(name, ports, devices, f"cells/{path.name}"))
         path.with_suffix(".sym").write_text(symbol(name, ports))
 
 

@@ -1,0 +1,60 @@
+# rosehip-ldo build: netlists from the xschem leaves, the sequencer for ngspice, tests and sign-off.
+SHELL := /bin/bash
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := bias ea pass_stage divider step_sink gate_filter window_comp
+BUILD := build
+
+NETLISTS := $(LEAVES:%=$(BUILD)/cells/%.spice)
+COSIM := $(BUILD)/sim/sequencer.vvp
+
+.PHONY: all netlists rtl schematics check-schematics test signoff top clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+rtl: $(COSIM)
+
+# SCHEMATICS
+# The .sch and .sym files are typed out from the hand-written .cir files and committed.
+schematics:
+	$(PYTHON) cells/schgen.py $(LEAVES:%=cells/%.cir)
+
+check-schematics:
+	rm -rf $(BUILD)/schcheck && mkdir -p $(BUILD)/schcheck
+	cp $(LEAVES:%=cells/%.cir) $(BUILD)/schcheck/
+	$(PYTHON) cells/schgen.py $(LEAVES:%=$(BUILD)/schcheck/%.cir)
+	for leaf in $(LEAVES); do \
+	  for kind in sch sym; do \
+	    cmp -s $(BUILD)/schcheck/$$leaf.$$kind cells/$$leaf.$$kind || { echo "cells/$$leaf.$$kind differs from what cells/$$leaf.cir gives: run make schematics"; exit 1; }; \
+	  done; \
+	done
+
+# NETLISTS
+# xschem wants a writable ~/.xschem; it writes a leaf's .subckt line as a comment, restored here.
+$(BUILD)/cells/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(BUILD)/cells $(HOME)/.xschem
+	cd cells && xschem -q -x -n -s --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/$(BUILD)/cells -N $*.raw.spice $*.sch
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(BUILD)/cells/$*.raw.spice > $@
+	grep -q '^\.subckt $* ' $@
+	rm $(BUILD)/cells/$*.raw.spice
+
+# SEQUENCER FOR D_COSIM
+$(COSIM): rtl/sequencer.sv benches/sequencer_cosim.sv
+	@mkdir -p $(BUILD)/sim
+	iverilog -g2012 -o $@ $^
+
+test: all check-schematics
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/ldo.toml
+
+top: all
+	signoff sim signoff/ldo.toml top --corner tt
+	$(PYTHON) docs/plot_top.py
+
+clean:
+	rm -rf $(BUILD)

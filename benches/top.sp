@@ -1,0 +1,88 @@
+* rosehip-ldo whole circuit: start-up, regulation and the stability test mode with its sequencer
+.include cells/ldo_core.spice
+.include benches/badcap.inc
+
+.param iload=0.1m cout=1u esr=0.1 badcap=0 limit=2
+.param cx={badcap>0.5?cbad:cout}
+.param rx={badcap>0.5?rbad:esr}
+.param ten=5u ttm=100u
+.csparam ten={ten}
+.csparam ttm={ttm}
+
+* SUPPLY, REFERENCE AND BIAS FROM THE BENCH
+Vvin vin_source 0 {vdd}
+Rvin vin_source vin 0.2
+Vref vref_source 0 0.6
+Rref vref_source vref 1k
+Ibias 0 ibias 1u
+Ven en_source 0 pwl 0 0 {ten} 0 {ten+100n} {vdd}
+Ren en_source en 1k
+
+* TESTER: 1.2 V LOGIC THROUGH 50 OHM
+Vtm tm_source 0 pwl 0 0 {ttm} 0 {ttm+5n} 1.2
+Rtm tm_source tm 50
+Vclk clk_source 0 pulse 0 1.2 50n 2n 2n 48n 100n
+Rclk clk_source clk 50
+Vlimit limit_source 0 1.2
+Rl0 limit_source limit0 50
+Rl1 limit_source limit1 50
+Rl2 0 limit2 50
+Rl3 0 limit3 50
+Ctm tm 0 20f
+Cclk clk 0 20f
+
+* LOAD: THE CAPACITOR UNDER TEST AND THE TESTER'S 0.1 MA
+Cout vout nesr {cx}
+Resr nesr 0 {rx}
+Iload vout 0 {iload}
+
+* THE IP
+xcore vin 0 vout vref ibias en tm fire hi lo ldo_core
+
+* SEQUENCER IN ICARUS
+* d_cosim takes a vector's bits from the highest down, so the lists run from bit 7 to bit 0.
+Chi hi 0 5f
+Clo lo 0 5f
+abridge_in [limit3 limit2 limit1 limit0 lo hi tm clk] [d_limit3 d_limit2 d_limit1 d_limit0 d_lo d_hi d_tm d_clk] logic_in
+.model logic_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=0.2n fall_delay=0.2n
+asequencer [d_limit3 d_limit2 d_limit1 d_limit0 d_lo d_hi d_tm d_clk] [d_count4 d_count3 d_count2 d_count1 d_count0 d_pass d_done d_fire] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/sequencer.vvp"]
+abridge_out [d_fire d_done d_pass d_count0 d_count1 d_count2 d_count3 d_count4] [fire done pass count0 count1 count2 count3 count4] logic_out
+.model logic_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=0.3n t_fall=0.3n
+Cfire fire 0 10f
+
+.control
+save v(vout) v(xcore.g) v(xcore.gf) v(fire) v(done) v(pass) v(count0) v(count1) v(count2) v(count3) v(count4) v(hi) v(lo)
+tran 5n {ttm+245u} 0 20n
+* START-UP AND REGULATION, BEFORE THE TEST MODE
+let tend = ttm
+meas tran vout_v avg v(vout) from={ttm-10u} to={ttm}
+meas tran startup_peak_v max v(vout) from={ten} to={ttm}
+meas tran fire_s when v(fire)=0.6 rise=1
+meas tran done_s when v(done)=0.6 rise=1
+let last = length(time) - 1
+let bits = (v(count0)[last] > 0.6) + 2*(v(count1)[last] > 0.6) + 4*(v(count2)[last] > 0.6) + 8*(v(count3)[last] > 0.6) + 16*(v(count4)[last] > 0.6)
+let verdict = v(pass)[last] > 0.6
+let finished = v(done)[last] > 0.6
+let passed = finished * verdict
+let failed = finished * (1 - verdict)
+* start-up ends at the last moment before TM that VOUT was outside 1.2 V +- 2 %
+let outside = (v(vout) < 1.176) | (v(vout) > 1.224)
+let before = time < ttm
+let t_good = vecmax(outside * before * time)
+let settled = vout_v > 1.176 & vout_v < 1.224
+let startup_us = (t_good - ten) * 1e6
+echo "vout_v = $&vout_v"
+echo "startup_peak_v = $&startup_peak_v"
+if settled
+  echo "startup_us = $&startup_us"
+end
+echo "passed = $&passed"
+echo "failed = $&failed"
+echo "sequencer_count = $&bits"
+wrdata top.dat v(xcore.g) v(xcore.gf)
+echo "count = $&bits" > top.par
+echo "fire_s = $&fire_s" >> top.par
+echo "done_s = $&done_s" >> top.par
+.endc
+.end
