@@ -2,6 +2,7 @@
 SHELL := /bin/bash
 
 PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := bias ea pass_stage divider step_sink gate_filter window_comp
 BUILD := build
@@ -9,7 +10,7 @@ BUILD := build
 NETLISTS := $(LEAVES:%=$(BUILD)/cells/%.spice)
 COSIM := $(BUILD)/sim/sequencer.vvp
 
-.PHONY: all netlists rtl schematics check-schematics test signoff top clean
+.PHONY: all setup netlists rtl schematics check-schematics test signoff check top clean
 
 all: netlists rtl
 
@@ -46,11 +47,30 @@ $(COSIM): rtl/sequencer.sv benches/sequencer_cosim.sv
 	@mkdir -p $(BUILD)/sim
 	iverilog -g2012 -o $@ $^
 
+# SET-UP
+# The EDA tools (ngspice 45 with d_cosim, Icarus 13, xschem, signoff) come with the machine.
+TOOLS := ngspice iverilog vvp xschem signoff patch
+APT_PACKAGES := patch
+PIP_PACKAGES := pytest matplotlib
+
+setup:
+	@missing=""; for package in $(APT_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; done; \
+	if [ -n "$$missing" ]; then apt-get update -q && apt-get install -y -q $$missing; fi
+	$(PYTHON) -m pip install -q $(PIP_PACKAGES)
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "setup: $$tool is not installed"; exit 1; }; done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "setup: PDK_ROOT holds no ihp-sg13g2"; exit 1; }
+	@mkdir -p $(HOME)/.xschem
+
 test: all check-schematics
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/ldo.toml
+
+# The tests, then the whole sign-off; the pending list is printed whatever the verdict.
+check: test
+	status=0; signoff run signoff/ldo.toml || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 top: all
 	signoff sim signoff/ldo.toml top --corner tt
