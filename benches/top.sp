@@ -37,7 +37,7 @@ Resr nesr 0 {rx}
 Iload vout 0 {iload}
 
 * THE IP
-xcore vin 0 vout vref ibias en tm fire hi lo ldo_core
+xcore vin 0 vout vref ibias en tm fire hi lo fb fb ldo_core
 
 * SEQUENCER IN ICARUS
 * d_cosim takes a vector's bits from the highest down, so the lists run from bit 7 to bit 0.
@@ -52,25 +52,30 @@ abridge_out [d_fire d_done d_pass d_count0 d_count1 d_count2 d_count3 d_count4] 
 Cfire fire 0 10f
 
 .control
+set num_threads=1
 save v(vout) v(xcore.g) v(xcore.gf) v(fire) v(done) v(pass) v(count0) v(count1) v(count2) v(count3) v(count4) v(hi) v(lo)
-tran 5n {ttm+245u} 0 20n
+let t_stop = ttm + 245u
+let t_pre = ttm - 10u
+tran 5n $&t_stop 0 20n
 * START-UP AND REGULATION, BEFORE THE TEST MODE
-let tend = ttm
-meas tran vout_v avg v(vout) from={ttm-10u} to={ttm}
-meas tran startup_peak_v max v(vout) from={ten} to={ttm}
+* a failed meas keeps its old value: the two times are primed with an impossible one
+let fire_s = -1
+let done_s = -1
+meas tran vout_v avg v(vout) from=$&t_pre to=$&ttm
+meas tran startup_peak_v max v(vout) from=$&ten to=$&ttm
 meas tran fire_s when v(fire)=0.6 rise=1
 meas tran done_s when v(done)=0.6 rise=1
 let last = length(time) - 1
-let bits = (v(count0)[last] > 0.6) + 2*(v(count1)[last] > 0.6) + 4*(v(count2)[last] > 0.6) + 8*(v(count3)[last] > 0.6) + 16*(v(count4)[last] > 0.6)
-let verdict = v(pass)[last] > 0.6
-let finished = v(done)[last] > 0.6
+let bits = (v(count0)[last] gt 0.6) + 2*(v(count1)[last] gt 0.6) + 4*(v(count2)[last] gt 0.6) + 8*(v(count3)[last] gt 0.6) + 16*(v(count4)[last] gt 0.6)
+let verdict = v(pass)[last] gt 0.6
+let finished = v(done)[last] gt 0.6
 let passed = finished * verdict
 let failed = finished * (1 - verdict)
 * start-up ends at the last moment before TM that VOUT was outside 1.2 V +- 2 %
-let outside = (v(vout) < 1.176) | (v(vout) > 1.224)
-let before = time < ttm
+let outside = (v(vout) lt 1.176) or (v(vout) gt 1.224)
+let before = time lt ttm
 let t_good = vecmax(outside * before * time)
-let settled = vout_v > 1.176 & vout_v < 1.224
+let settled = (vout_v gt 1.176) and (vout_v lt 1.224)
 let startup_us = (t_good - ten) * 1e6
 echo "vout_v = $&vout_v"
 echo "startup_peak_v = $&startup_peak_v"
@@ -82,7 +87,11 @@ echo "failed = $&failed"
 echo "sequencer_count = $&bits"
 wrdata top.dat v(xcore.g) v(xcore.gf)
 echo "count = $&bits" > top.par
-echo "fire_s = $&fire_s" >> top.par
-echo "done_s = $&done_s" >> top.par
+if fire_s gt 0
+  echo "fire_s = $&fire_s" >> top.par
+end
+if done_s gt 0
+  echo "done_s = $&done_s" >> top.par
+end
 .endc
 .end

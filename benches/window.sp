@@ -8,14 +8,12 @@
 
 * SUPPLIES
 vin vin 0 {vdd}
-vreg vreg 0 1.2
-rreg vreg vout 50m
-cout vout vesr 1u
-resr vesr 0 50m
+vout vout 0 1.2
 
 * TEST MODE AND BIAS
 vtm tmsrc 0 pwl(0 0 1u 0 1.01u 1.2)
 rtm tmsrc tm 1k
+ctm tm 0 2p
 iwc vin iwc pwl(0 0 1u 0 1.05u 2u)
 
 * GATE
@@ -43,29 +41,46 @@ clo lo 0 20f
 .control
 set num_threads=1
 save v(g) v(gf) v(hi) v(lo)
-tran 2n 146u 0 20n
+tran 2n 146u 0 5n
 let vd = v(g) - v(gf)
-meas tran ehi find vd when v(hi)=0.6 rise=1 from=11u to=86u
-meas tran ehif find vd when v(hi)=0.6 fall=1 from=36u to=111u
-meas tran elo find vd when v(lo)=0.6 rise=1 from=36u to=111u
-meas tran elof find vd when v(lo)=0.6 fall=1 from=86u to=111u
-let edge_hi = ehi*1000
-let edge_lo = elo*1000
-let hyst_hi = (ehi-ehif)*1000
-let hyst_lo = (elof-elo)*1000
-echo "edge_hi_mv = $&edge_hi"
-echo "edge_lo_mv = $&edge_lo"
-echo "hyst_hi_mv = $&hyst_hi"
-echo "hyst_lo_mv = $&hyst_lo"
-let win = time > 130.5u
-let h = (v(hi) > 0.6) * win
-let l = (v(lo) > 0.6) * win
+* a failed meas keeps its old value: each is primed with an impossible one
+let thi = -1
+let thif = -1
+let tlo = -1
+let tlof = -1
+meas tran thi when v(hi)=0.6 rise=1 from=11u to=86u
+meas tran thif when v(hi)=0.6 fall=1 from=36u to=111u
+meas tran tlo when v(lo)=0.6 rise=1 from=36u to=111u
+meas tran tlof when v(lo)=0.6 fall=1 from=86u to=111u
+if (thi gt 0) and (thif gt 0)
+  let t1 = thi - 50n
+  let t2 = thif - 50n
+  meas tran ehi find vd at=$&t1
+  meas tran ehif find vd at=$&t2
+  let edge_hi = ehi*1000
+  let hyst_hi = (ehi-ehif)*1000
+  echo "edge_hi_mv = $&edge_hi"
+  echo "hyst_hi_mv = $&hyst_hi"
+end
+if (tlo gt 0) and (tlof gt 0)
+  let t3 = tlo - 50n
+  let t4 = tlof - 50n
+  meas tran elo find vd at=$&t3
+  meas tran elof find vd at=$&t4
+  let edge_lo = elo*1000
+  let hyst_lo = (elof-elo)*1000
+  echo "edge_lo_mv = $&edge_lo"
+  echo "hyst_lo_mv = $&hyst_lo"
+end
+let win = time gt 130.5u
+let h = (v(hi) gt 0.6) * win
+let l = (v(lo) gt 0.6) * win
 let n = length(h)
 let hn = h[1,n-1]
 let hp = h[0,n-2]
 let ln = l[1,n-1]
 let lp = l[0,n-2]
-let rises = (hn > hp) + (ln > lp)
+let rises = (hn gt hp) + (ln gt lp)
 let ring_exits = mean(rises)*length(rises)
 echo "ring_exits = $&ring_exits"
 .endc

@@ -15,8 +15,8 @@ XMB8  TMB  TM   VOUT VOUT sg13_lv_pmos w=1u l=0.13u ng=1   ; TM inverter
 XMTH  TH   PB   VIN  VIN  sg13_hv_pmos w=320u l=1u ng=16   ; 16 uA tail, weak inversion so it saturates at about 0.1 V
 XRAH  TH   SAH  VSS  rppd w=4u l=44u b=0                   ; 2.86 kohm offset resistor, G side
 XRBH  TH   SBH  VSS  rppd w=4u l=44u b=0                   ; 2.86 kohm offset resistor, GF side
-XMAH  DAH  G    SAH  TH   sg13_hv_pmos w=480u l=1u ng=24   ; input on G, 480 um2 for 0.3 mV sigma, 50x below the pass density
-XMBH  DBH  GF   SBH  TH   sg13_hv_pmos w=480u l=1u ng=24   ; input on GF, matched to XMAH
+XMAH  DAH  G    SAH  SAH  sg13_hv_pmos w=480u l=1u ng=24   ; input on G, 480 um2 for 0.3 mV sigma, 50x below the pass density
+XMBH  DBH  GF   SBH  SBH  sg13_hv_pmos w=480u l=1u ng=24   ; input on GF, matched to XMAH
 XLAH  DAH  VSS  VSS  rppd w=1u l=288u b=0                  ; 75 kohm load, 0.45 V at 6 uA
 XLBH  DBH  VSS  VSS  rppd w=1u l=288u b=0                  ; 75 kohm load, matched to XLAH
 XMOH  SBH  IWC  VSS  VSS  sg13_hv_nmos w=6u l=16u ng=6     ; IOFF 3 uA, six units
@@ -40,8 +40,8 @@ XI2PH HI   HIB  VOUT VOUT sg13_lv_pmos w=2u l=0.13u ng=1   ; output driver
 XMTL  TL   PB   VIN  VIN  sg13_hv_pmos w=320u l=1u ng=16   ; 16 uA tail
 XRAL  TL   SAL  VSS  rppd w=4u l=44u b=0                   ; offset resistor, GF side
 XRBL  TL   SBL  VSS  rppd w=4u l=44u b=0                   ; offset resistor, G side
-XMAL  DAL  GF   SAL  TL   sg13_hv_pmos w=480u l=1u ng=24   ; input on GF
-XMBL  DBL  G    SBL  TL   sg13_hv_pmos w=480u l=1u ng=24   ; input on G, matched to XMAL
+XMAL  DAL  GF   SAL  SAL  sg13_hv_pmos w=480u l=1u ng=24   ; input on GF
+XMBL  DBL  G    SBL  SBL  sg13_hv_pmos w=480u l=1u ng=24   ; input on G, matched to XMAL
 XLAL  DAL  VSS  VSS  rppd w=1u l=288u b=0                  ; 75 kohm load
 XLBL  DBL  VSS  VSS  rppd w=1u l=288u b=0                  ; 75 kohm load
 XMOL  SBL  IWC  VSS  VSS  sg13_hv_nmos w=6u l=16u ng=6     ; IOFF 3 uA
@@ -66,4 +66,16 @@ XCW1  G    VSS  cparasitic C=30f                           ; G route from the pa
 XCW2  GF   VSS  cparasitic C=20f                           ; GF route from the filter
 XCW3  HI   VSS  cparasitic C=10f                           ; HI route to the sequencer
 XCW4  LO   VSS  cparasitic C=10f                           ; LO route to the sequencer
+XCW5  Y2H  VSS  cparasitic C=5f                            ; second stage output route
+XCW6  Y3H  VSS  cparasitic C=5f                            ; third stage output route
+XCW7  HIB  VSS  cparasitic C=5f                            ; route to the steering switch
+XCW8  NHH  VSS  cparasitic C=5f                            ; steering common node
+XCW9  Y2L  VSS  cparasitic C=5f                            ; second stage output route
+XCW10 Y3L  VSS  cparasitic C=5f                            ; third stage output route
+XCW11 LOB  VSS  cparasitic C=5f                            ; route to the steering switch
+XCW12 NHL  VSS  cparasitic C=5f                            ; steering common node
+XCW13 XAH  VSS  cparasitic C=5f                            ; mirror gate route
+XCW14 XAL  VSS  cparasitic C=5f                            ; mirror gate route
+XCW15 TMB  VSS  cparasitic C=5f                            ; TM complement route
+XCW16 PV   VSS  cparasitic C=5f                            ; VOUT bias route
 .ends window_comp

@@ -1,0 +1,40 @@
+* output accuracy: VOUT at 0.1, 1 and 5 mA
+.include cells/ldo_core.spice
+.param iload=1m cout=1u esr=0.1 badcap=0
+
+* SUPPLY AND PINS
+Vin vin_s 0 {vdd}
+Rin vin_s vin 0.1
+Vref vref_s 0 0.6
+Rref vref_s vref 10k
+Ven en_s 0 {vdd}
+Ren en_s en 10k
+Ibias 0 ibias 1u
+Rtm tm 0 10k
+
+* CORE AND LOAD
+xdut vin 0 vout vref ibias en tm 0 hi lo fb fb ldo_core
+Cout vout nesr {cout}
+Resr nesr 0 {esr}
+Iload vout 0 {iload}
+* the load's own body diode: VOUT cannot be pulled below ground while the core is off
+Dload 0 vout dload
+.model dload d(is=1e-15)
+
+.control
+set num_threads=1
+optran 1 1 1 0.5u 1m 0
+save vout
+dc iload 0.1m 5m 0.1m
+let v_light = v(vout)[0]
+let v_mid = v(vout)[9]
+let v_heavy = v(vout)[49]
+let vmin = vecmin(v(vout))
+let vmax = vecmax(v(vout))
+echo "vout_light_v = $&v_light"
+echo "vout_mid_v = $&v_mid"
+echo "vout_heavy_v = $&v_heavy"
+echo "vout_min_v = $&vmin"
+echo "vout_max_v = $&vmax"
+.endc
+.end

@@ -1,0 +1,16 @@
+* rosehip-ldo analog core
+* FBX is the divider tap and FBY the amplifier input. The top level ties them to one net, and the
+* loop-gain testbench puts its probe between them.
+.subckt ldo_core VIN VSS VOUT VREF IBIAS EN TM FIRE HI LO FBX FBY
+
+* REGULATOR
+xbias VIN VSS IBIAS EN TM env enb iad icl vrf iwc isk bias
+xea VIN VSS VREF FBY ve vrf iad ea
+xpass VIN VSS ve g VOUT iad icl vrf env enb pass_stage
+xdiv VOUT FBX VSS divider
+
+* STABILITY TEST MODE
+xsink VOUT VSS isk FIRE step_sink
+xfilt VIN VSS g gf gate_filter
+xwin VIN VOUT VSS g gf iwc TM HI LO window_comp
+.ends
