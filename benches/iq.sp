@@ -20,7 +20,7 @@ Resr nesr 0 {esr}
 .options method=gear
 .control
 set num_threads=1
-optran 1 1 1 0.5u 1m 0
+optran 1 1 1 0.2u 1m 0
 save vout vin#branch
 tran 1u 2m
 meas tran ivin avg i(vin) from=1.5m to=2m

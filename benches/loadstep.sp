@@ -23,13 +23,13 @@ Resr nesr 0 {rx}
 Ilight vout 0 0.1m
 * the load's own body diode: VOUT cannot be pulled below ground while the core is off
 Dload 0 vout dload
-.model dload d(is=1e-15)
+.model dload d(is=1e-15 rs=100) ; 100 ohm: the load's own path, which also keeps the start-up ramp's steps small
 Istep vout 0 pwl(0 0 {tstep} 0 {tstep+100n} {istep})
 
 .options method=gear
 .control
 set num_threads=1
-optran 1 1 1 0.5u 1m 0
+optran 1 1 1 0.2u 1m 0
 save vout
 tran 10n 300u
 wrdata loadstep.dat v(vout)

@@ -25,7 +25,7 @@ Resr nesr 0 {rx}
 Iload vout 0 {iload}
 * the load's own body diode: VOUT cannot be pulled below ground while the core is off
 Dload 0 vout dload
-.model dload d(is=1e-15)
+.model dload d(is=1e-15 rs=100) ; 100 ohm: the load's own path, which also keeps the start-up ramp's steps small
 
 .control
 set num_threads=1

@@ -19,11 +19,11 @@ Resr nesr 0 {esr}
 Iload vout 0 {iload}
 * the load's own body diode: VOUT cannot be pulled below ground while the core is off
 Dload 0 vout dload
-.model dload d(is=1e-15)
+.model dload d(is=1e-15 rs=100) ; 100 ohm: the load's own path, which also keeps the start-up ramp's steps small
 
 .control
 set num_threads=1
-optran 1 1 1 0.5u 1m 0
+optran 1 1 1 0.2u 1m 0
 save fb vref
 dc iload 0.1m 5m 0.1m
 let vos = (v(fb) - v(vref))*1000

@@ -43,6 +43,6 @@ XMpm2 p2 d VIN VIN sg13_hv_pmos w=4u l=2u ng=1 ; matched to XMpm1
 XMpc1 d vcp p1 VIN sg13_hv_pmos w=8u l=1u ng=1 ; cascode
 XMpc2 VE vcp p2 VIN sg13_hv_pmos w=8u l=1u ng=1 ; cascode
 * OUTPUT NODE
-XCve VE VSS cap_cmim w=12u l=12u ; 0.22 pF puts the amplifier pole where the out-of-window part rings with under 25 degrees, good parts keeping over 60
+XCve VE VSS cap_cmim w=12u l=12u ; 0.22 pF: the amplifier pole below the gate pole, near the loop budget's 4 x UGF; the loopgain runs give PM 65 to 109 degrees over the window, 6 to 12 with the 40 nF part
 XCW1 VE VSS cparasitic C=20f ; wire to Mn in the pass stage
 .ends

@@ -179,7 +179,7 @@ T {cascode} 1900 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 880 0 0 {name=Cve w=12u l=12u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2400 850 0 0 {name=l107 sig_type=std_logic lab=VE}
 C {lab_pin.sym} 2400 910 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {0.22 pF puts the amplifier pole where the out-of-window part rings with under 25 degrees, good parts keeping over 60} 2380 930 0 0 0.2 0.2 {}
+T {0.22 pF: the amplifier pole below the gate pole, near the loop budget's 4 x UGF; the loopgain runs give PM 65 to 109 degrees over the window, 6 to 12 with the 40 nF part} 2380 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1100 0 0 {name=CW1 C=20f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 0 1070 0 0 {name=l109 sig_type=std_logic lab=VE}
 C {lab_pin.sym} 0 1130 0 0 {name=l110 sig_type=std_logic lab=VSS}
