@@ -5,7 +5,7 @@
 .param iload=0.1m cout=1u esr=0.1 badcap=0 limit=2
 .param cx={badcap>0.5?cbad:cout}
 .param rx={badcap>0.5?rbad:esr}
-.param ten=5u ttm=100u
+.param ten=5u ttm=205u
 .csparam ten={ten}
 .csparam ttm={ttm}
 
@@ -18,10 +18,11 @@ Ibias 0 ibias 1u
 Ven en_source 0 pwl 0 0 {ten} 0 {ten+100n} {vdd}
 Ren en_source en 1k
 
-* TESTER: 1.2 V LOGIC THROUGH 50 OHM
+* TESTER: 1.2 V LOGIC THROUGH 50 OHM; TM rises once the start-up limit (200 us after EN) has passed
 Vtm tm_source 0 pwl 0 0 {ttm} 0 {ttm+5n} 1.2
 Rtm tm_source tm 50
-Vclk clk_source 0 pulse 0 1.2 50n 2n 2n 48n 100n
+* the tester starts the clock 1 us before TM: nothing clocked runs while TM is low
+Vclk clk_source 0 pulse 0 1.2 {ttm-1u} 2n 2n 48n 100n
 Rclk clk_source clk 50
 Vlimit limit_source 0 1.2
 Rl0 limit_source limit0 50
@@ -86,6 +87,7 @@ echo "passed = $&passed"
 echo "failed = $&failed"
 echo "sequencer_count = $&bits"
 wrdata top.dat v(xcore.g) v(xcore.gf)
+wrdata top_plot.dat v(vout) v(xcore.g) v(fire) v(done)
 echo "count = $&bits" > top.par
 if fire_s gt 0
   echo "fire_s = $&fire_s" >> top.par

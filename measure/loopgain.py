@@ -49,18 +49,26 @@ def unwrapped_phase(gains):
 
 
 def phase_margin(frequencies, gains):
-    """The least phase margin in degrees over every downward unity crossing of |T|."""
+    """The least phase margin in degrees over every downward unity crossing of |T|.
+
+    The loop must be negative feedback at the lowest frequency (phase within 90 degrees of 0).
+    Each crossing's phase is taken in (-360, 0], so that a loop whose phase has risen past 0
+    before it crosses (a right-half-plane pole pair of an inner loop) gives a negative margin
+    and not one above 180 degrees.
+    """
     magnitudes = [abs(gain) for gain in gains]
     phases = unwrapped_phase(gains)
     if magnitudes[0] <= 1:
         raise MeasureError("the loop gain is below unity at the lowest frequency")
+    if abs(phases[0]) > 90:
+        raise MeasureError(f"the loop is not negative feedback at the lowest frequency (phase {phases[0]:.1f} degrees)")
     margins = []
     for index in range(1, len(gains)):
         low, high = magnitudes[index - 1], magnitudes[index]
         if low > 1 >= high:
             share = math.log(low) / (math.log(low) - math.log(high))
             phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
-            margins.append(180 + phase)
+            margins.append(180 + phase - 360 * math.ceil(phase / 360))
     if not margins:
         raise MeasureError("the loop gain never falls through unity")
     return min(margins)

@@ -94,6 +94,23 @@ def test_highest_gain_in_both_orders_and_not_before_the_band(peaks):
     assert loopgain.highest_gain_db(frequencies, gains, 2e6) == pytest.approx(20 * math.log10(0.9))
 
 
+def test_phase_risen_past_zero_gives_a_negative_margin():
+    # the phase falls, then rises by 215 degrees (an inner loop's right-half-plane pole pair)
+    # and is +155 degrees where |T| crosses unity: the margin is 180 - 205 = -25, not 335
+    frequencies = [1e2, 1e3, 1e4, 3e4, 1e5, 2e5, 3e5, 1e6]
+    magnitudes = [1e4, 3e3, 300, 100, 40, 10, 1.0001, 0.4]
+    phases = [0, -60, -80, -60, 0, 80, 155, 160]
+    gains = [m * cmath.exp(1j * math.radians(p)) for m, p in zip(magnitudes, phases)]
+    assert loopgain.phase_margin(frequencies, gains) == pytest.approx(-25, abs=0.1)
+
+
+def test_positive_feedback_at_dc_fails():
+    frequencies = [1, 10, 100, 1e3]
+    gains = [-100, -10, -1 + 0.1j, -0.1 + 0.01j]
+    with pytest.raises(MeasureError, match="negative feedback"):
+        loopgain.phase_margin(frequencies, gains)
+
+
 def test_loop_without_crossing_fails():
     with pytest.raises(MeasureError):
         loopgain.phase_margin([1, 2, 3], [0.5, 0.4, 0.3])

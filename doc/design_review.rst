@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed twice by reading and hand calculation before circuits existed. The first
+round gave R1 to R5, which changed the plan before the first circuit was drawn. The second round
+gave cases 1 to 4 below, which we then checked against the first-cut schematic. The runs that show
+each fix, with what they printed, are in docs/review.md.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - With a fixed amplifier pole no capacitor rings below 25 degrees at both 0.1 and 2.1 mA,
+       because the crossover and the gate pole scale with load and the pole does not.
+     - serious
+     - Adaptive bias of the amplifier's tail, gain-setting pair and folding sinks from a floor plus
+       a copy of Md's current.
+     - loopgain bench, in-window and out-of-window parts at three corners
+   * - R2
+     - A gate filter of microseconds hides the bad ring under the step's pedestal, so good and bad
+       parts both count one exit.
+     - serious
+     - Filter time constant near 0.2 us, set from the bad ring.
+     - window bench (decaying 1 MHz ring), top bench counts
+   * - R3
+     - The load-regulation term assumed four times the loop gain that the plateau allows.
+     - serious
+     - Amplifier output level referenced to a replica of Mn at 0.7 mA, offset sigma of 1.5 mV made
+       binding.
+     - accuracy bench at three corners with mismatch, offset bench
+   * - R4
+     - The model agreement figure is below the simulator's default tolerance.
+     - serious
+     - Tight tolerances in the model bench and a tolerance record.
+     - undershoot measure on a 0.4 mV dip (pytest); the model bench is not built yet
+   * - R5
+     - A low-voltage comparator pair would see 1.8 V with EN low.
+     - serious
+     - Thick-oxide PMOS input pair; low-voltage devices only in the VOUT-supplied stages.
+     - the stress transient is not built yet and is listed in signoff/pending
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - 1
+     - A bad part that nominally counts 3 could count 2 on a part whose window edges sit at
+       ±13 mV, so LIMIT has no room for the allowed spread of comparator and sink.
+     - serious if the counts are that close
+     - None needed at tt. The in-window parts leave G − GF within 1.4 mV after FIRE, far inside a
+       ±7 mV edge, and the 40 nF part keeps G − GF swinging 270 mV peak to peak, far outside
+       ±13 mV, so the counts are 0 and 31 with LIMIT at 3. Edge and sink spread are not yet run
+       at the other corners.
+     - top bench at tt; corner runs listed in signoff/pending
+   * - 2
+     - Fixed folding sinks cannot absorb an adaptive tail at 5 mA, and sinks sized for 5 mA add
+       offset at 0.1 mA.
+     - serious
+     - Already in the first cut. The folding sinks mirror the same adaptive line as the tails.
+     - offset bench, sigma at 0.1, 1 and 5 mA
+   * - 3
+     - With no output capacitor VOUT collapses when FIRE turns on, the sequencer loses its state
+       and TM, its only reset, stays high. Raising EN with TM high does the same.
+     - serious
+     - A VIN-supplied detector must hold the sequencer in reset while VOUT is too low for its
+       logic. Not built yet. The tester must treat a missing DONE 300 us after TM as a fail.
+     - listed in signoff/pending; tester rule in docs/datasheet.md
+   * - 4
+     - The model has no amplifier pole and fixed poles, so it hardly rings with the bad part and
+       its agreement row cannot tell.
+     - serious
+     - The model must carry the amplifier pole, and its gain and poles must follow the pass
+       current. Its exit counts must be checked against the top bench before its sweep is used.
+     - the model is not built yet; listed in signoff/pending
