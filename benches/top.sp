@@ -2,7 +2,7 @@
 .include cells/ldo_core.spice
 .include benches/badcap.inc
 
-.param iload=0.1m cout=1u esr=0.1 badcap=0 limit=2
+.param iload=0.1m cout=1u esr=0.1 badcap=0
 .param cx={badcap>0.5?cbad:cout}
 .param rx={badcap>0.5?rbad:esr}
 .param ten=5u ttm=205u
@@ -24,6 +24,7 @@ Rtm tm_source tm 50
 * the tester starts the clock 1 us before TM: nothing clocked runs while TM is low
 Vclk clk_source 0 pulse 0 1.2 {ttm-1u} 2n 2n 48n 100n
 Rclk clk_source clk 50
+* LIMIT = 3
 Vlimit limit_source 0 1.2
 Rl0 limit_source limit0 50
 Rl1 limit_source limit1 50
@@ -36,6 +37,9 @@ Cclk clk 0 20f
 Cout vout nesr {cx}
 Resr nesr 0 {rx}
 Iload vout 0 {iload}
+* the load's own body diode: VOUT cannot be pulled below ground while the core is off
+Dload 0 vout dload
+.model dload d(is=1e-15 rs=100) ; 100 ohm: the load's own path
 
 * THE IP
 xcore vin 0 vout vref ibias en tm fire hi lo fb fb ldo_core

@@ -64,11 +64,12 @@ Second round
      - A bad part that nominally counts 3 could count 2 on a part whose window edges sit at
        ±13 mV, so LIMIT has no room for the allowed spread of comparator and sink.
      - serious if the counts are that close
-     - None needed at tt. The in-window parts leave G − GF within 1.4 mV after FIRE, far inside a
-       ±7 mV edge, and the 40 nF part keeps G − GF swinging 270 mV peak to peak, far outside
-       ±13 mV, so the counts are 0 and 31 with LIMIT at 3. Edge and sink spread are not yet run
-       at the other corners.
-     - top bench at tt; corner runs listed in signoff/pending
+     - None needed so far. At tt the in-window parts leave G − GF within 1.4 mV after FIRE, far
+       inside a ±7 mV edge, and the 40 nF part keeps G − GF swinging 270 mV peak to peak, far
+       outside ±13 mV. The counts are 0 for every in-window part at every corner and 10 to 31 for
+       the 40 nF part, so LIMIT = 3 leaves 3 counts below and 7 above. Runs with the edges moved
+       to ±7 and ±13 mV and the sink at ±25 % are not built yet.
+     - top bench at three corners; the spread runs are listed in signoff/pending
    * - 2
      - Fixed folding sinks cannot absorb an adaptive tail at 5 mA, and sinks sized for 5 mA add
        offset at 0.1 mA.

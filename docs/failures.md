@@ -18,3 +18,79 @@ The first cosimulation drove the clock into LIMIT[3] and nothing happened.
 
 - Cause: d_cosim fills a vector port from its highest bit down, in the order the nodes are listed.
 - Fix: the bench lists bit 7 first; the wrapper benches/sequencer_cosim.sv names each bit.
+
+## Amplifier output level servo starved at light load
+
+The first amplifier set its output level with a follower and a hold capacitor. At 0.1 mA the
+follower's current fell with the adaptive line, the level drifted, and the accuracy bench found
+three operating points at light load (VOUT 1.1999, 1.2008 and 1.2027 V, depending on the route to
+the operating point).
+
+- Cause: the level servo took its bias from the same adaptive line that it was meant to steady,
+  so at the floor it had no gain of its own.
+- Fix: the gain-setting pair now compares VE with VRF, the gate of a diode replica of one Mn finger
+  run from a fixed 0.14 uA (cells/pass_stage.cir, XMrep and XCrep), which is Mn's gate level at a
+  0.7 mA load. The accuracy bench gives one operating point at every sample.
+
+## Gain too high away from the replica point
+
+With the replica in place the loop gain at 0.1 and 5 mA was far above the one at 0.7 mA.
+
+- Cause: away from balance VE sits up to 66 mV from VRF, and the gain-setting pair's conductance
+  falls as it leaves balance, so the gain rose where the pair was steered hard.
+- Fix: the pair's tail was widened from 4 um to 9 um (1/17 of the input tail), so the gain is 17 at
+  balance and near 40 at the ends of the range.
+
+## Out-of-window part above 25 degrees at 2.1 mA
+
+With the 40 nF part the loopgain bench gave 24.0 degrees at tt and 27.8 at ss_cold, 2.1 mA.
+
+- Cause: the amplifier pole sat too far above the crossover at 2.1 mA, where the adaptive line
+  makes the amplifier fast, so the bad part kept more margin there than at 0.1 mA.
+- Fix: 0.22 pF on VE (XCve). The bad part now gives 6 to 12.5 degrees at 0.1 and 2.1 mA at all
+  three corners, and the in-window parts keep 64.7 to 108.5 degrees.
+
+## Window bench stopped with "timestep too small"
+
+The comparator's output edge at the trip point stopped the transient.
+
+- Cause: the comparator's internal nodes switch in well under a nanosecond while the bench left
+  ngspice free to take long steps on the slow ramp.
+- Fix: a 5 ns step limit and 2 pF of tester capacitance on TM.
+
+## ngspice read a comparison as a redirect
+
+The top bench's count and verdict lines were written to files named after the comparison.
+
+- Cause: in a .control block `>` and `<` inside `let` and `if` redirect output.
+- Fix: the benches use `gt`, `lt`, `and` and `or`.
+
+## Operating point lost at some mismatch samples
+
+Two of 80 accuracy runs at tt and -20 C failed to find an operating point; the transient that
+ngspice falls back on stopped with "timestep too small" in the load's diode.
+
+- Cause: the load's diode (it keeps VOUT from being pulled below ground while the core is off) had
+  no series resistance, so its current jumped by decades between steps of the supply ramp.
+- Fix: 100 ohm in series with that diode, and a 0.2 us step for the supply ramp. All 240 accuracy
+  runs at three corners now converge.
+
+## Start-up with 1.2 uF not finished when TM rose
+
+The top bench raised TM 95 us after EN. With 1.2 uF VOUT was still at 1.1 V, and the rows read
+1.02 V after the test.
+
+- Cause: the inrush clamp charges 1.2 uF in about 100 us at tt, so the test began during start-up.
+- Fix: the bench raises TM 200 us after EN, the specification's start-up limit, which is the
+  earliest time a tester may rely on.
+
+## Top bench with the 40 nF part stopped at ff_hot
+
+In the whole run the top bench's ff_hot run of the out-of-window part stopped with "timestep too
+small" 27 us into the count.
+
+- Cause: not pinned down. The same deck passed with a 10 ns step limit, with reltol = 1e-4, or with
+  the load's diode that the other benches have, so we take it as a numerical stall in the large
+  oscillation. The bench's load also let VOUT sit at -0.34 V before EN, which no real load does.
+- Fix: the top bench now has the load's diode with 100 ohm in series, as the other benches do. The
+  ff_hot run then completes and counts 28 exits.

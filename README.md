@@ -1,0 +1,113 @@
+# rosehip-ldo
+
+rosehip-ldo is a 1.2 V, 5 mA low-dropout regulator IP on IHP SG13G2 for a processor's always-on
+core domain. It runs from 1.6 to 1.8 V and -20 to 110 C, holds VOUT within ±2 % with no trim, and
+needs a 1 uF ±20 % ceramic capacitor with 10 to 300 mohm ESR. Its divider is internal, so a loop
+measurement on silicon is impossible. Instead, a stability test mode turns on a 2 mA load step, a
+window comparator catches each swing of the pass gate beyond ±10 mV of its own filtered copy, and a
+SystemVerilog sequencer counts them and latches pass or fail for the production tester.
+
+```
+ VIN ──────┬──────────────┬───────────────────────────┬──────────────┐
+           │              │                           │              │
+       ┌───┴───┐     ┌────┴─────┐   VE   ┌────────────┴──────┐       │
+IBIAS ─┤ bias  ├─────┤ ea       ├───────►│ pass_stage        │       │
+EN ────┤       │ IAD │ folded   │  VRF   │ Mn ─► Md ═1:K═ Mp │       │
+TM ────┤       ├─────┤ cascode  │◄───────┤ replica of Mn     │       │
+       └───┬───┘     └─┬──────┬─┘        └──────┬──────────┬─┘       │
+           │         VREF    FB ◄── divider ────┼──────────┤ VOUT ───┼──► load, Cout + ESR
+           │                                    G          │         │
+           │              gate_filter (RC) ◄────┤          │         │
+           │                  │ GF              │          │         │
+           └─ (TM) ─► window_comp: G − GF beyond ±10 mV    │         │
+                              │ HI, LO                     │         │
+ CLK, TM, LIMIT[3:0] ─► sequencer (1.2 V, supplied from VOUT)        │
+                              │ FIRE             ─► DONE, PASS, COUNT[4:0]
+                              └─► step_sink: 2 mA from VOUT to VSS
+```
+
+The amplifier's tails, gain-setting pair and folding sinks carry a floor plus a copy of the
+driver's current (IAD), so its output pole follows the crossover from 0.1 to 5 mA. Its output level
+is referenced to VRF, the gate of a replica of the pass stage's transconductor at the current of a
+0.7 mA load, so threshold and temperature cancel. The gate filter's time constant is set from the
+out-of-window capacitor's ring, so a good part counts no exits and a bad one many.
+
+| block | file | function |
+|---|---|---|
+| bias | cells/bias.cir | IBIAS mirrors, EN and TM power-down, the replica's current |
+| ea | cells/ea.cir | folded-cascode error amplifier with adaptive bias |
+| pass_stage | cells/pass_stage.cir | Mn, Md and the 1:K mirror into the pass device, inrush clamp, replica |
+| divider | cells/divider.cir | rppd divider to 0.6 V with its bypass capacitor |
+| step_sink | cells/step_sink.cir | 2 mA sink switched by FIRE |
+| gate_filter | cells/gate_filter.cir | RC copy GF of the pass gate |
+| window_comp | cells/window_comp.cir | two comparators, HI and LO, on G − GF |
+| sequencer | rtl/sequencer.sv | settle wait, FIRE, exit count, verdict |
+
+The leaves are written as SPICE in cells/*.cir, with the reason for each size beside its device.
+cells/schgen.py types out the xschem schematics and symbols (cells/*.sch, cells/*.sym, committed
+and generated), and the build netlists them with xschem. cells/ldo_core.spice joins the leaves.
+
+## Results
+
+Every figure is from the schematic in ngspice with the kit's models, from one whole run of
+`signoff run signoff/ldo.toml` on 2026-12-24 (commit of this README, 8 cores, 16 minutes). Each is
+the worst over the row's conditions at the corners named. No layout is drawn yet and the model is not
+built yet, so no figure comes from an extracted layout or from the model.
+
+| row | specification | worst figure | where |
+|---|---|---|---|
+| offset_sigma | ≤ 2.5 mV (stretch ≤ 1.5 mV) | 0.84 mV sigma, 30 samples | tt |
+| vout_low | ≥ 1.176 V, mean − 3σ | 1.1872 V | ss_cold, 110 C, 1.6 V |
+| vout_high | ≤ 1.224 V, mean + 3σ | 1.2145 V | ss_cold, 110 C, 1.6 V |
+| phase_margin | ≥ 45 degrees | 64.7 degrees | ss_cold, 0.8 uF, 10 mohm, 5 mA |
+| gain_above_esr_zero | ≤ 0 dB | −8.1 dB | ss_cold, 1.2 uF, 300 mohm, 5 mA |
+| bad_cap_phase_margin | ≤ 25 degrees | 12.5 degrees | ss_cold, 40 nF, 2.1 mA |
+| dropout | ≤ 300 mV | 222.7 mV | ss_cold, 5 mA |
+| undershoot | ≤ 60 mV | 20.3 mV | ff_hot, 0.8 uF, 10 mohm |
+| quiescent_current | ≤ 80 uA | 8.2 uA | tt |
+| psrr_stretch | ≥ 40 dB (stretch) | 36.6 dB, missed | ss_cold, 5 mA |
+| window_upper_edge | 7 to 13 mV, mean ± 3σ | 8.08 to 12.42 mV | all corners |
+| window_lower_edge | −13 to −7 mV, mean ± 3σ | −12.56 to −7.23 mV | all corners |
+| regulation_typical | 1.176 to 1.224 V | 1.2045 V | tt |
+| regulation | 1.176 to 1.224 V | 1.2034 to 1.2065 V | all corners |
+| startup_time | ≤ 200 us | 99.9 us | tt, 1.2 uF |
+| startup_peak | ≤ 1.32 V | 1.2065 V | ff_hot, 0.8 uF |
+| testmode_passes, testmode_count | pass, count error ≤ 1 | pass, count 0, error 0 | all corners |
+| testmode_fails_bad_cap | fail | fail, count 31 (tt), 10 (ss_cold), 28 (ff_hot) | all corners |
+| sequencer_bench, sequencer_reset | 0 | 0 | Icarus |
+
+What is not met or not built is in signoff/pending, which CI prints: the model and its agreement
+row, the sequencer's flow and its slack rows, the amplifier's layout, two planted faults still to
+come, and the rows and studies listed there with their reasons.
+
+![VOUT and G in the top bench at tt](docs/top_tt.png)
+
+## Getting started
+
+The tools come with the machine: ngspice 45 with d_cosim, Icarus Verilog, xschem, the IHP SG13G2
+PDK under PDK_ROOT (default /opt/pdk) and `signoff`, the project's sign-off tool, which must be
+installed. Two commands do everything on a fresh machine:
+
+    make setup top      # the whole circuit at tt: start-up, regulation, test mode, docs/top_tt.png
+    make setup check    # the tests and the whole sign-off, as CI runs them (.ci/run)
+
+`make check` runs the measurement tests (pytest), then `signoff run signoff/ldo.toml`, and prints
+signoff/pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list.
+
+One bench at one corner, while designing:
+
+    signoff sim signoff/ldo.toml loopgain --corner tt --at iload=0.1m,5m
+
+## Files
+
+| path | contents |
+|---|---|
+| cells/ | the leaves (.cir, generated .sch and .sym), cells/ldo_core.spice, cells/schgen.py |
+| rtl/ | the sequencer |
+| benches/ | one ngspice deck per row group, the sequencer's Icarus benches |
+| measure/ | phase margin, plateau, dropout, undershoot and ring count from the benches' data |
+| tests/ | pytest cases on typed-in waveforms, planted faults |
+| signoff/ | the locked limits, the configuration and the pending list |
+| docs/ | datasheet, review table, design failures, the top plot and its script |
+| doc/design_review.rst | the plan's review findings and how each was handled |
