@@ -49,10 +49,11 @@ and generated), and the build netlists them with xschem. cells/ldo_core.spice jo
 
 ## Results
 
-Every figure is from the schematic in ngspice with the kit's models, from one whole run of
-`signoff run signoff/ldo.toml` on 2026-12-24 (commit of this README, 8 cores, 16 minutes). Each is
-the worst over the row's conditions at the corners named. No layout is drawn yet and the model is not
-built yet, so no figure comes from an extracted layout or from the model.
+Every figure is from the schematic in ngspice with the kit's models, from `bash .ci/run` on a
+clean clone of commit 05e0e71 (2026-12-25, 8 cores, 15 minutes), whose `signoff run
+signoff/ldo.toml` ended SIGNOFF OPEN. Each is the worst over the row's conditions at the corners
+named. No layout is drawn yet and the model is not built yet, so no figure comes from an extracted
+layout or from the model.
 
 | row | specification | worst figure | where |
 |---|---|---|---|
