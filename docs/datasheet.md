@@ -24,6 +24,9 @@ corner. No figure is from a drawn or extracted layout yet, and the Verilog-A mod
 
 The logic runs from VOUT, so the test mode works only with the regulator on.
 
+With EN low the regulator draws 0.16 uA from VIN at tt (0.32 uA at ss_cold, 0.28 uA at ff_hot),
+besides the 1 uA that IBIAS sinks; this is from the lv_stress bench on the schematic.
+
 ## Output capacitor
 
 VOUT needs an off-chip ceramic capacitor of 0.8 to 1.2 uF (1 uF ±20 %) with an ESR of 10 to

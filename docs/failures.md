@@ -94,3 +94,14 @@ small" 27 us into the count.
   oscillation. The bench's load also let VOUT sit at -0.34 V before EN, which no real load does.
 - Fix: the top bench now has the load's diode with 100 ohm in series, as the other benches do. The
   ff_hot run then completes and counts 28 exits.
+
+## Amplifier stayed biased with EN low
+
+The first run of the thin-oxide stress bench stopped when EN rose the second time, and showed 78 uA
+from VIN at ff_hot while EN was low.
+
+- Cause: the start-up kick (XMkk in cells/bias.cir) is armed by pulling its gate to ground while
+  EN is low, so it was fully on and fed the amplifier's bias line, which then mirrored it into the
+  tails. No bench had held EN low before.
+- Fix: a switch XMke in series with the kick, off while EN is low. The bench now completes at all
+  three corners and shows 0.16 to 0.32 uA from VIN with EN low.
