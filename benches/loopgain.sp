@@ -27,6 +27,10 @@ Iload vout 0 {iload}
 Dload 0 vout dload
 .model dload d(is=1e-15 rs=100) ; 100 ohm: the load's own path, which also keeps the start-up ramp's steps small
 
+* 1 Tohm from every node to ground lets the operating point converge by gmin stepping, where
+* the capacitor plays no part. The transient fallback would end wherever the out-of-window
+* part's start-up limit cycle happened to be.
+.option rshunt=1e12
 .control
 set num_threads=1
 optran 1 1 1 0.1u 1m 0

@@ -16,11 +16,11 @@ XMcl ICL pbias VIN VIN sg13_hv_pmos w=4u l=4u ng=2 ; clamp reference, 1 uA
 XMrf IRF pbias VIN VIN sg13_hv_pmos w=1u l=7u ng=1 ; 0.14 uA into the replica of Mn: Md's 7 uA at 0.7 mA over Mn's 50 fingers
 * START-UP KICK
 * The amplifier's bias line is slow by design (its capacitor filters the adaptive current), so
-* the floor alone would take about 0.4 ms to charge it. For about 10 us after EN rises, XMkk
+* the floor alone would take about 0.4 ms to charge it. For about 25 us after EN rises, XMkk
 * adds a few microamperes to the floor.
 XMkk kx sk VIN VIN sg13_hv_pmos w=1u l=8u ng=1 ; about 2.5 uA at full gate drive
 XMke IFL ENB kx VIN sg13_hv_pmos w=1u l=0.5u ng=1 ; EN low: the armed kick must not feed the line
-XMkc sk pbias VIN VIN sg13_hv_pmos w=1u l=10u ng=1 ; 0.1 uA ramps sk at 0.1 V/us
+XMkc sk pbias VIN VIN sg13_hv_pmos w=1u l=30u ng=1 ; 33 nA ramps sk at 0.03 V/us: the kick lasts about 25 us, so the cascode bias lines charge at ss and -20 C
 XCk sk VSS cap_cmim w=26u l=26u ; 1 pF
 XMkd sk ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ; EN low: rearms the kick
 

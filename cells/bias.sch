@@ -101,12 +101,12 @@ C {lab_pin.sym} 460 440 0 0 {name=l54 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 500 410 0 0 {name=l55 sig_type=std_logic lab=kx}
 C {lab_pin.sym} 500 440 0 0 {name=l56 sig_type=std_logic lab=VIN}
 T {EN low: the armed kick must not feed the line} 460 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 440 0 0 {name=Mkc w=1u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 440 0 0 {name=Mkc w=1u l=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 470 0 0 {name=l57 sig_type=std_logic lab=sk}
 C {lab_pin.sym} 940 440 0 0 {name=l58 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 980 410 0 0 {name=l59 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 980 440 0 0 {name=l60 sig_type=std_logic lab=VIN}
-T {0.1 uA ramps sk at 0.1 V/us} 940 490 0 0 0.2 0.2 {}
+T {33 nA ramps sk at 0.03 V/us: the kick lasts about 25 us, so the cascode bias lines charge at ss and -20 C} 940 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1440 440 0 0 {name=Ck w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1440 410 0 0 {name=l61 sig_type=std_logic lab=sk}
 C {lab_pin.sym} 1440 470 0 0 {name=l62 sig_type=std_logic lab=VSS}

@@ -105,3 +105,29 @@ from VIN at ff_hot while EN was low.
   tails. No bench had held EN low before.
 - Fix: a switch XMke in series with the kick, off while EN is low. The bench now completes at all
   three corners and shows 0.16 to 0.32 uA from VIN with EN low.
+
+## Start-up lost at ss_cold once the kick was switched off with EN low
+
+After the fix above, the clean-clone CI run showed VOUT at -0.03 V in every ss_cold top run, and the
+loopgain bench found no loop at ss_cold with the 40 nF part at 0.1 mA.
+
+- Cause: the kick lasted about 7 us. The cascode bias lines of the amplifier (1.2 pF each, charged
+  by a sixteenth of a unit) were still low when it ended, so the amplifier never pulled VE up, and
+  the 10 nA floor alone could not finish the job. While EN was low the old kick had kept the lines
+  charged, which hid this.
+- Fix: XMkc 30 um long instead of 10 um, so the kick lasts about 25 us. The top bench then starts
+  at ss_cold in 83 us with 0.8 uF and 119 us with 1.2 uF.
+
+## Loop gain of the out-of-window part read at a point of its limit cycle
+
+At 0.1 mA the 40 nF part is stable for small signals (phase margin near 6 degrees) but its start-up
+ends in a large limit cycle. Gmin and source stepping failed in the loopgain bench, so ngspice took
+the operating point from its transient fallback, which ends wherever the cycle happens to be. Two
+fallback lengths gave two different points at ss_cold, and after the kick change the point had no
+loop gain at all.
+
+- Cause: the bench's operating point depended on the capacitor through the transient fallback,
+  although the DC solution does not.
+- Fix: `.option rshunt=1e12` in the loopgain bench. Gmin stepping now converges for the 40 nF part
+  at 0.1 mA at all three corners, so the operating point is the DC solution. At 2.1 mA, where that
+  part settles, the fallback's point at ss_cold equals the in-window capacitor's to 1 nV.
