@@ -23,10 +23,12 @@ XMke IFL ENB kx VIN sg13_hv_pmos w=1u l=0.5u ng=1 ; EN low: the armed kick must 
 XMkc sk pbias VIN VIN sg13_hv_pmos w=1u l=30u ng=1 ; 33 nA ramps sk at 0.03 V/us: the kick lasts about 25 us, so the cascode bias lines charge at ss and -20 C
 XCk sk VSS cap_cmim w=26u l=26u ; 1 pF
 XMkd sk ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ; EN low: rearms the kick
+XMaoff IFL ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ; EN low: empties the amplifier's bias line, whose capacitor would hold it on for ms
 
 * TEST-MODE LEVEL SHIFT
 XMlsl tmb pbias VIN VIN sg13_hv_pmos w=1u l=20u ng=1 ; 50 nA pull-up: no static current with TM low
-XMlsn tmb TM VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ; TM is 1.2 V logic
+XMlsn tmb TM lsx VSS sg13_hv_nmos w=1u l=0.5u ng=1 ; TM is 1.2 V logic
+XMlse lsx ENV VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 ; EN low: XMlsoff holds tmb high, so this leg must not fight it
 XMlsoff tmb ENV VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 ; holds tmb high with EN low
 XMtvn tmv tmb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ; TM in the VIN domain
 XMtvp tmv tmb VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 ; TM in the VIN domain

@@ -24,7 +24,7 @@ corner. No figure is from a drawn or extracted layout yet, and the Verilog-A mod
 
 The logic runs from VOUT, so the test mode works only with the regulator on.
 
-With EN low the regulator draws 0.16 uA from VIN at tt (0.32 uA at ss_cold, 0.28 uA at ff_hot),
+With EN low the regulator draws 1.0 nA from VIN at tt (1.1 nA at ss_cold, 67 nA at ff_hot),
 besides the 1 uA that IBIAS sinks; this is from the lv_stress bench on the schematic.
 
 ## Output capacitor

@@ -131,3 +131,15 @@ loop gain at all.
 - Fix: `.option rshunt=1e12` in the loopgain bench. Gmin stepping now converges for the 40 nF part
   at 0.1 mA at all three corners, so the operating point is the DC solution. At 2.1 mA, where that
   part settles, the fallback's point at ss_cold equals the in-window capacitor's to 1 nV.
+
+## Bias current with EN low and TM high
+
+With EN low the stress bench still showed 28 uA from VIN at ss_cold once TM was high, and the
+amplifier's bias line held its charge for the whole 100 us that EN was low.
+
+- Cause: the TM level shifter's pull-down (XMlsn) fought XMlsoff, which holds tmb high while EN is
+  low. Separately, nothing discharged the bias line's 7.5 pF while EN was low.
+- Fix: XMlse in series with XMlsn, on only with EN high, and XMaoff, which grounds the bias line
+  with EN low. The stress bench now shows 1.0 nA (tt), 1.1 nA (ss_cold) and 67 nA (ff_hot) from VIN
+  with EN low, and the ss_cold run, which had stopped with "timestep too small" as EN rose with TM
+  high, completes.

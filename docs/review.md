@@ -10,7 +10,7 @@ printed. All runs are on the schematic, from `bash .ci/run` on a clean clone of 
 | R2 | Gate filter time constant near 0.2 us (cells/gate_filter.cir) | window bench with a decaying 1 MHz ring; top bench at every corner | window bench ring exits 3 in all 60 runs (20 samples at each corner); top bench counts 0 for all 12 in-window runs, 31 (tt), 10 (ss_cold) and 28 (ff_hot) for the 40 nF part, sequencer and transient counts equal in every run |
 | R3 | Output level referenced to VRF, a replica of one Mn finger at the current of a 0.7 mA load (cells/pass_stage.cir) | accuracy bench, 20 mismatch samples at each of 3 corners, 2 supplies and 2 temperatures; offset bench, 30 samples at tt | VOUT mean 1.2072 V at 0.1 mA and 1.1917 V at 5 mA at the worst corner (ss_cold, 110 C, 1.6 V), sigma 2.4 mV at 0.1 mA; rows give mean − 3σ 1.1872 V and mean + 3σ 1.2145 V; offset sigma 0.84 mV at 1 mA, 1.10 mV at 0.1 mA and 0.61 mV at 5 mA |
 | R4 | Model bench at tight tolerances | pytest `test_dip_of_0_4_millivolts` on the undershoot measure | passes; the model bench and its tolerance record are not built yet and are listed in signoff/pending |
-| R5 | Thick-oxide PMOS input pair in the window comparator; thin-oxide devices only in its VOUT-supplied stages and in the sink's driver | lv_stress bench (benches/blocks/lv_stress.sp, typed out by its generator beside it): EN on, TM on, FIRE, TM off, EN off with TM high, EN on again with TM high, 1 uF; every pair of terminals of all 32 thin-oxide devices, `signoff sim signoff/ldo.toml lv_stress --corner tt,ss_cold,ff_hot` | largest voltage across a thin-oxide device 1.232 V (tt), 1.227 V (ss_cold), 1.220 V (ff_hot), which is VOUT itself; not yet run with the 40 nF part, whose start-up peak is 1.32 V |
+| R5 | Thick-oxide PMOS input pair in the window comparator; thin-oxide devices only in its VOUT-supplied stages and in the sink's driver | lv_stress bench (benches/blocks/lv_stress.sp, typed out by lv_stress_gen.py beside it): EN on, TM on, FIRE, TM off, EN off with TM high, EN on again with TM high, 1 uF; every pair of terminals of all 32 thin-oxide devices; `signoff sim signoff/ldo.toml lv_stress --corner tt,ss_cold,ff_hot`, outside CI, as no row reads it | largest voltage across a thin-oxide device 1.232 V (tt) and 1.220 V (ff_hot), which is VOUT itself, and 1.385 V at ss_cold, where the comparator's second-stage tail node (T2L) dips 0.18 V below ground for a moment as TM rises. That dip is open and listed in signoff/pending. Not yet run with the 40 nF part, whose start-up peak is 1.32 V |
 
 The offset figures at 0.1 and 5 mA are the offset bench's `vos_light_mv` and `vos_heavy_mv`,
 printed beside the row's 1 mA figure. Their sample sigma was computed from the 30 run logs of the
