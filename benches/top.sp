@@ -2,7 +2,7 @@
 .include cells/ldo_core.spice
 .include benches/badcap.inc
 
-.param iload=0.1m cout=1u esr=0.1 badcap=0
+.param iload=0.1m cout=1u esr=0.1 badcap=0 dsink=0
 .param cx={badcap>0.5?cbad:cout}
 .param rx={badcap>0.5?rbad:esr}
 .param ten=5u ttm=205u
@@ -40,6 +40,12 @@ Iload vout 0 {iload}
 * the load's own body diode: VOUT cannot be pulled below ground while the core is off
 Dload 0 vout dload
 .model dload d(is=1e-15 rs=100) ; 100 ohm: the load's own path
+* SINK SPREAD: the step sink's budget is 2 mA +- 25 %. dsink adds to the step (or, negative, takes
+* from it) while FIRE is high, rising with the sink's own 100 ns. It is a tester-side current at the
+* VOUT pin, outside the IP, and zero in every run but the spread rows.
+Rsp fire fsp 10k
+Csp fsp 0 10p
+Gsp vout 0 fsp 0 {dsink/1.2}
 
 * THE IP
 xcore vin 0 vout vref ibias en tm fire hi lo fb fb ldo_core

@@ -4,6 +4,11 @@ An exit is G - GF rising through +10 mV or falling through -10 mV; the same side
 difference is back inside by the hysteresis, as the window comparator does. The top bench writes
 `wrdata top.dat v(g) v(gf)` and, in top.par, the sequencer's latched `count`, and `fire_s` and
 `done_s`, the times that bound its counting window. The count saturates as COUNT does.
+
+The window rows let each edge sit anywhere from 7 to 13 mV. The same transient is also counted
+against edges of 7 and 13 mV, with the hysteresis scaled in proportion: a good part must still pass
+with the narrowest window and a bad one still fail with the widest. These two counts are an ideal
+comparator at the shifted edges; the comparator's own delay is judged by count_error at 10 mV.
 """
 
 import os
@@ -15,6 +20,7 @@ from measure.wrdata import MeasureError, read_columns, read_settings
 THRESHOLD = 0.010
 HYSTERESIS = 0.003
 SATURATION = 31
+SPREAD_EDGES = (0.007, 0.013)
 
 
 def window_exits(times, differences, start, stop, threshold=THRESHOLD, hysteresis=HYSTERESIS):
@@ -50,6 +56,9 @@ def main(folder):
     counted = min(window_exits(times, differences, start, stop), SATURATION)
     print(f"ring_count = {counted}")
     print(f"count_error = {abs(counted - int(latched))}")
+    for edge in SPREAD_EDGES:
+        spread = window_exits(times, differences, start, stop, edge, HYSTERESIS * edge / THRESHOLD)
+        print(f"ring_count_{round(edge * 1e3)}mv = {min(spread, SATURATION)}")
 
 
 if __name__ == "__main__":

@@ -209,6 +209,15 @@ def test_count_error_against_the_latched_count(tmp_path, capsys):
     assert capsys.readouterr().out.split("\n")[:2] == ["ring_count = 4", "count_error = 2"]
 
 
+def test_ring_counted_at_the_window_rows_edges(tmp_path, capsys):
+    # lobes of 30 25 18 12 9 6 mV: five beyond 7 mV, four beyond 10 mV, three beyond 13 mV
+    shutil.copy(CASES / "ring.dat", tmp_path / "top.dat")
+    (tmp_path / "top.par").write_text("count = 4\nfire_s = 1e-06\ndone_s = 1.9e-05\n")
+    ringcount.main(tmp_path)
+    assert capsys.readouterr().out.split("\n")[:4] == [
+        "ring_count = 4", "count_error = 0", "ring_count_7mv = 5", "ring_count_13mv = 3"]
+
+
 # FILES
 
 @pytest.mark.parametrize("text", ["", "\n\n", "1 2\n", "1.0 2.0\nx y\n", "1 2 3\n2 3 4\n", "1 nan\n2 3\n", "2 1\n1 1\n2 1\n"])
