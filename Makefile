@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := bias ea pass_stage divider step_sink gate_filter window_comp
+LEAVES := bias ea pass_stage divider step_sink gate_filter window_comp vout_mon
 BUILD := build
 
 NETLISTS := $(LEAVES:%=$(BUILD)/cells/%.spice)

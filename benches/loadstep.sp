@@ -17,7 +17,7 @@ Ibias 0 ibias 1u
 Rtm tm 0 10k
 
 * CORE AND LOAD
-xdut vin 0 vout vref ibias en tm 0 hi lo fb fb ldo_core
+xdut vin 0 vout vref ibias en tm 0 hi lo fb fb rstn ldo_core
 Cout vout nesr {cx}
 Resr nesr 0 {rx}
 Ilight vout 0 0.1m

@@ -17,7 +17,7 @@ Ibias 0 ibias 1u
 Rtm tm 0 10k
 
 * CORE, PROBE AND LOAD
-xdut vin 0 vout vref ibias en tm 0 hi lo x y ldo_core
+xdut vin 0 vout vref ibias en tm 0 hi lo x y rstn ldo_core
 Vprobe y x dc 0 ac 1
 Iprobe 0 x dc 0 ac 0
 Cout vout nesr {cx}

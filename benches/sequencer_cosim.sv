@@ -1,20 +1,49 @@
 // One input and one output vector around the sequencer, for ngspice's d_cosim.
 `timescale 1ns / 1ps
 module sequencer_cosim (
-    input  logic [7:0] inputs,   // clk, tm, hi, lo, limit[3:0] from bit 0 up
+    input  logic [9:0] inputs,   // clk, tm, hi, lo, limit[3:0], vout_ok, supply from bit 0 up
     output logic [7:0] outputs   // fire, done, pass, count[4:0] from bit 0 up
 );
 
   sequencer dut (
-      .clk  (inputs[0]),
-      .tm   (inputs[1]),
-      .hi   (inputs[2]),
-      .lo   (inputs[3]),
-      .limit(inputs[7:4]),
-      .fire (outputs[0]),
-      .done (outputs[1]),
-      .pass (outputs[2]),
-      .count(outputs[7:3])
+      .clk    (inputs[0]),
+      .tm     (inputs[1]),
+      .hi     (inputs[2]),
+      .lo     (inputs[3]),
+      .limit  (inputs[7:4]),
+      .vout_ok(inputs[8]),
+      .fire   (outputs[0]),
+      .done   (outputs[1]),
+      .pass   (outputs[2]),
+      .count  (outputs[7:3])
   );
+
+  // LOSS OF THE LOGIC SUPPLY (bench model)
+  // The sequencer runs from VOUT. `supply` is VOUT above 0.5 V, the bench's estimate of the flops'
+  // retention voltage. While it is low, every flop takes the state that would ship a bad part: the
+  // reset released, the verdict done and passing with a count of 0. When VOUT returns they keep it
+  // until a reset or a clock edge changes it, as flops that powered up that way would. Nothing of
+  // this is in the product; it lets the top bench show what the VOUT monitor guards against.
+  wire supply = inputs[9];
+
+  always @(supply) begin
+    if (supply === 1'b0) begin
+      force dut.reset_meta = 1'b1;
+      force dut.reset_n = 1'b1;
+      force dut.state = dut.FINISHED;
+      force dut.fire = 1'b0;
+      force dut.done = 1'b1;
+      force dut.pass = 1'b1;
+      force dut.count = 5'd0;
+    end else begin
+      release dut.reset_meta;
+      release dut.reset_n;
+      release dut.state;
+      release dut.fire;
+      release dut.done;
+      release dut.pass;
+      release dut.count;
+    end
+  end
 
 endmodule

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 module sequencer_reset_tb;
 
-  logic clk = 0, tm = 1'bx, hi = 1'bx, lo = 1'bx;
+  logic clk = 0, tm = 1'bx, vout_ok = 1'bx, hi = 1'bx, lo = 1'bx;
   logic [3:0] limit = 4'bx;
   logic fire, done, pass;
   logic [4:0] count;
@@ -23,8 +23,9 @@ module sequencer_reset_tb;
   endtask
 
   initial begin
-    // power-up: inputs unknown, then TM low with the clock running
-    #200 tm = 0;
+    // power-up: inputs unknown, then TM low with the clock running; the VOUT monitor releases first
+    #100 vout_ok = 1;
+    #100 tm = 0;
     #20 sample("with TM low");
     #500 sample("after 5 clocks of reset");
     hi = 0;
@@ -41,6 +42,18 @@ module sequencer_reset_tb;
       unknown++;
       $display("outputs not cleared by TM");
     end
+    // VOUT monitor low in the middle of a count, with TM high
+    #1000 tm = 1;
+    #(450 * 100) hi = 1;
+    #100 hi = 0;
+    #1000 vout_ok = 0;
+    #20 sample("at once after the VOUT monitor falls mid-count");
+    if (fire || done || pass || count != 0) begin
+      unknown++;
+      $display("outputs not cleared by the VOUT monitor");
+    end
+    #500 vout_ok = 1;
+    #1000 sample("after the VOUT monitor releases");
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end

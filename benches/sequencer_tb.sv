@@ -6,7 +6,7 @@ module sequencer_tb;
   localparam int WINDOW = 2000;
   localparam real PERIOD = 100.0;
 
-  logic clk = 0, tm = 0, hi = 0, lo = 0;
+  logic clk = 0, tm = 0, vout_ok = 1, hi = 0, lo = 0;
   logic [3:0] limit = 0;
   logic fire, done, pass;
   logic [4:0] count;
@@ -72,6 +72,33 @@ module sequencer_tb;
     check(done && count == (expected > 31 ? 31 : expected), "verdict held after the window");
   endtask
 
+  // VOUT COLLAPSE
+  // The VOUT monitor drops vout_ok in the middle of the count: the outputs clear at once, and the
+  // sequence starts again from the settle wait once vout_ok is back, with TM high throughout.
+  task automatic run_collapse();
+    realtime back_time, fire_time;
+    limit = 4'd2;
+    expected = 0;
+    tm = 0;
+    #(10 * PERIOD) tm = 1;
+    @(posedge fire);
+    #(300 * PERIOD);
+    exit_pulse(1, 100);
+    #(300 * PERIOD);
+    vout_ok = 0;
+    #(PERIOD / 5);
+    check(!fire && !done && !pass && count == 0, "outputs cleared at once by vout_ok");
+    #(7 * PERIOD) vout_ok = 1;
+    back_time = $realtime;
+    expected = 0;
+    @(posedge fire) fire_time = $realtime;
+    check(fire_time - back_time > SETTLE * PERIOD && fire_time - back_time < (SETTLE + 4) * PERIOD, "settle wait again after vout_ok returns");
+    #(5 * PERIOD);
+    repeat (4) begin exit_pulse(0, 150); #(200 * PERIOD); end
+    @(posedge done);
+    check(count == 4 && !pass, $sformatf("count %0d and pass %0b after the restart, 4 and 0 wanted", count, pass));
+  endtask
+
   initial begin
     #(3 * PERIOD);
     check(!fire && !done && !pass && count == 0, "outputs idle in reset");
@@ -82,6 +109,8 @@ module sequencer_tb;
     run_test(15, 15, 0);
     run_test(40, 15, 0);
     for (int trial = 0; trial < 6; trial++) run_test($urandom(seed) % 12, $urandom(seed) % 16, trial % 2);
+    run_collapse();
+    run_test(1, 2, 0);
     $display("failures = %0d", failures);
     $finish;
   end

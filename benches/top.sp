@@ -48,15 +48,19 @@ Csp fsp 0 10p
 Gsp vout 0 fsp 0 {dsink/1.2}
 
 * THE IP
-xcore vin 0 vout vref ibias en tm fire hi lo fb fb ldo_core
+xcore vin 0 vout vref ibias en tm fire hi lo fb fb rstn ldo_core
 
 * SEQUENCER IN ICARUS
-* d_cosim takes a vector's bits from the highest down, so the lists run from bit 7 to bit 0.
+* d_cosim takes a vector's bits from the highest down, so the lists run from bit 9 to bit 0.
 Chi hi 0 5f
 Clo lo 0 5f
-abridge_in [limit3 limit2 limit1 limit0 lo hi tm clk] [d_limit3 d_limit2 d_limit1 d_limit0 d_lo d_hi d_tm d_clk] logic_in
+Crstn rstn 0 5f
+abridge_in [rstn limit3 limit2 limit1 limit0 lo hi tm clk] [d_rstn d_limit3 d_limit2 d_limit1 d_limit0 d_lo d_hi d_tm d_clk] logic_in
 .model logic_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=0.2n fall_delay=0.2n
-asequencer [d_limit3 d_limit2 d_limit1 d_limit0 d_lo d_hi d_tm d_clk] [d_count4 d_count3 d_count2 d_count1 d_count0 d_pass d_done d_fire] sequencer
+* the logic's own supply: below 0.5 V its flops lose their state (bench model, benches/sequencer_cosim.sv)
+abridge_supply [vout] [d_supply] supply_in
+.model supply_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=0.2n fall_delay=0.2n
+asequencer [d_supply d_rstn d_limit3 d_limit2 d_limit1 d_limit0 d_lo d_hi d_tm d_clk] [d_count4 d_count3 d_count2 d_count1 d_count0 d_pass d_done d_fire] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/sequencer.vvp"]
 abridge_out [d_fire d_done d_pass d_count0 d_count1 d_count2 d_count3 d_count4] [fire done pass count0 count1 count2 count3 count4] logic_out
 .model logic_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=0.3n t_fall=0.3n
@@ -64,7 +68,7 @@ Cfire fire 0 10f
 
 .control
 set num_threads=1
-save v(vout) v(xcore.g) v(xcore.gf) v(fire) v(done) v(pass) v(count0) v(count1) v(count2) v(count3) v(count4) v(hi) v(lo)
+save i(vvin) v(vout) v(xcore.g) v(xcore.gf) v(fire) v(done) v(pass) v(count0) v(count1) v(count2) v(count3) v(count4) v(hi) v(lo) v(rstn)
 let t_stop = ttm + 245u
 let t_pre = ttm - 10u
 tran 5n $&t_stop 0 20n
@@ -82,6 +86,14 @@ let verdict = v(pass)[last] gt 0.6
 let finished = v(done)[last] gt 0.6
 let passed = finished * verdict
 let failed = finished * (1 - verdict)
+* STEP: the rise of VIN's current while FIRE is high, against the settle wait just before it
+let t_base = ttm + 30u
+let t_fired = ttm + 39u
+let t_late = ttm + 200u
+let t_end = ttm + 235u
+meas tran ivin_base avg i(vvin) from=$&t_base to=$&t_fired
+meas tran ivin_fired avg i(vvin) from=$&t_late to=$&t_end
+let step_ma = (ivin_base - ivin_fired) * 1e3
 * start-up ends at the last moment before TM that VOUT was outside 1.2 V +- 2 %
 let outside = (v(vout) lt 1.176) or (v(vout) gt 1.224)
 let before = time lt ttm
@@ -93,11 +105,12 @@ echo "startup_peak_v = $&startup_peak_v"
 if settled
   echo "startup_us = $&startup_us"
 end
+echo "step_ma = $&step_ma"
 echo "passed = $&passed"
 echo "failed = $&failed"
 echo "sequencer_count = $&bits"
 wrdata top.dat v(xcore.g) v(xcore.gf)
-wrdata top_plot.dat v(vout) v(xcore.g) v(fire) v(done)
+wrdata top_plot.dat v(vout) v(xcore.g) v(fire) v(done) v(rstn)
 echo "count = $&bits" > top.par
 if fire_s gt 0
   echo "fire_s = $&fire_s" >> top.par

@@ -1,4 +1,4 @@
-.subckt bias VIN VSS IBIAS EN TM ENV ENB IFL ICL IRF IWC ISK
+.subckt bias VIN VSS IBIAS EN TM ENV ENB IFL ICL IRF IWC ISK IMT IML
 * ENABLE BUFFERS
 XMen1n ENB EN VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 ; trips well below 1.1 V
 XMen1p ENB EN VIN VIN sg13_hv_pmos w=0.5u l=4u ng=1 ; weak, so EN at 1.1 V draws little from VIN
@@ -14,6 +14,9 @@ XMpoff pbias ENV VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 ; EN low: every PMOS outp
 XMfl IFL pbias VIN VIN sg13_hv_pmos w=0.5u l=50u ng=1 ; EA floor, about 10 nA: 1 % of the line at 5 mA
 XMcl ICL pbias VIN VIN sg13_hv_pmos w=4u l=4u ng=2 ; clamp reference, 1 uA
 XMrf IRF pbias VIN VIN sg13_hv_pmos w=1u l=7u ng=1 ; 0.14 uA into the replica of Mn: Md's 7 uA at 0.7 mA over Mn's 50 fingers
+* VOUT MONITOR CURRENTS
+XMmt IMT pbias VIN VIN sg13_hv_pmos w=4u l=4u ng=2 ; 1 uA tail of the VOUT monitor's comparator, as XMcl
+XMml IML pbias VIN VIN sg13_hv_pmos w=2u l=4u ng=1 ; 0.5 uA load of its second stage, as the line diode
 * START-UP KICK
 * The amplifier's bias line is slow by design (its capacitor filters the adaptive current), so
 * the floor alone would take about 0.4 ms to charge it. For about 25 us after EN rises, XMkk

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 240 {}
+B 4 -80 -20 80 280 {}
 T {@symname} -60 -40 0 0 0.3 0.3 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VIN dir=inout}
 L 4 -100 0 -80 0 {}
@@ -45,3 +45,9 @@ T {IWC} -75 194 0 0 0.15 0.15 {}
 B 5 -102.5 217.5 -97.5 222.5 {name=ISK dir=inout}
 L 4 -100 220 -80 220 {}
 T {ISK} -75 214 0 0 0.15 0.15 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=IMT dir=inout}
+L 4 -100 240 -80 240 {}
+T {IMT} -75 234 0 0 0.15 0.15 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=IML dir=inout}
+L 4 -100 260 -80 260 {}
+T {IML} -75 254 0 0 0.15 0.15 {}

@@ -1,12 +1,12 @@
-.subckt divider VOUT FB VSS
+.subckt divider VOUT FB VSS TAP
 * UPPER STRING
 XR1 VOUT u1 VSS rppd w=2u l=115u b=0 ; 15 kohm unit, 2 um wide for matching
 XR2 u1 u2 VSS rppd w=2u l=115u b=0 ; unit
 XR3 u2 u3 VSS rppd w=2u l=115u b=0 ; unit
 XR4 u3 u4 VSS rppd w=2u l=115u b=0 ; unit
 XR5 u4 u5 VSS rppd w=2u l=115u b=0 ; unit
-XR6 u5 u6 VSS rppd w=2u l=115u b=0 ; unit
-XR7 u6 u7 VSS rppd w=2u l=115u b=0 ; unit
+XR6 u5 TAP VSS rppd w=2u l=115u b=0 ; unit; TAP = VOUT x 10/16 for the VOUT monitor: 0.6 V at VOUT 0.96 V
+XR7 TAP u7 VSS rppd w=2u l=115u b=0 ; unit
 XR8 u7 FB VSS rppd w=2u l=115u b=0 ; unit
 * LOWER STRING
 XR9 FB l1 VSS rppd w=2u l=115u b=0 ; unit

@@ -8,6 +8,7 @@ T {Typed out by cells/schgen.py from cells/divider.cir; edit that file, not this
 C {iopin.sym} 0 -160 0 0 {name=p1 lab=VOUT}
 C {iopin.sym} 160 -160 0 0 {name=p2 lab=FB}
 C {iopin.sym} 320 -160 0 0 {name=p3 lab=VSS}
+C {iopin.sym} 480 -160 0 0 {name=p4 lab=TAP}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2u l=115u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=u1}
@@ -30,10 +31,10 @@ C {lab_pin.sym} 1920 30 0 0 {name=l10 sig_type=std_logic lab=u5}
 T {unit} 1900 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=R6 w=2u l=115u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 0 {name=l11 sig_type=std_logic lab=u5}
-C {lab_pin.sym} 2400 30 0 0 {name=l12 sig_type=std_logic lab=u6}
-T {unit} 2380 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 30 0 0 {name=l12 sig_type=std_logic lab=TAP}
+T {unit; TAP = VOUT x 10/16 for the VOUT monitor: 0.6 V at VOUT 0.96 V} 2380 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=R7 w=2u l=115u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 0 190 0 0 {name=l13 sig_type=std_logic lab=u6}
+C {lab_pin.sym} 0 190 0 0 {name=l13 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 0 250 0 0 {name=l14 sig_type=std_logic lab=u7}
 T {unit} -20 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 480 220 0 0 {name=R8 w=2u l=115u b=0 m=1 model=rppd body=VSS spiceprefix=X}

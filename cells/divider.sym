@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 60 {}
+B 4 -80 -20 80 80 {}
 T {@symname} -60 -40 0 0 0.3 0.3 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VOUT dir=inout}
 L 4 -100 0 -80 0 {}
@@ -18,3 +18,6 @@ T {FB} -75 14 0 0 0.15 0.15 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=VSS dir=inout}
 L 4 -100 40 -80 40 {}
 T {VSS} -75 34 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=TAP dir=inout}
+L 4 -100 60 -80 60 {}
+T {TAP} -75 54 0 0 0.15 0.15 {}

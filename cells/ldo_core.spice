@@ -1,13 +1,17 @@
 * rosehip-ldo analog core
 * FBX is the divider tap and FBY the amplifier input. The top level ties them to one net, and the
-* loop-gain testbench puts its probe between them.
-.subckt ldo_core VIN VSS VOUT VREF IBIAS EN TM FIRE HI LO FBX FBY
+* loop-gain testbench puts its probe between them. RSTN, from the VOUT monitor, holds the sequencer
+* in reset while VOUT is below 0.96 V.
+.subckt ldo_core VIN VSS VOUT VREF IBIAS EN TM FIRE HI LO FBX FBY RSTN
 
 * REGULATOR
-xbias VIN VSS IBIAS EN TM env enb iad icl vrf iwc isk bias
+xbias VIN VSS IBIAS EN TM env enb iad icl vrf iwc isk imt iml bias
 xea VIN VSS VREF FBY ve vrf iad ea
 xpass VIN VSS ve g VOUT iad icl vrf env enb pass_stage
-xdiv VOUT FBX VSS divider
+xdiv VOUT FBX VSS tap divider
+
+* SEQUENCER RESET
+xmon VIN VSS VOUT VREF tap env enb imt iml RSTN vout_mon
 
 * STABILITY TEST MODE
 xsink VOUT VSS isk FIRE step_sink

@@ -21,11 +21,11 @@ def read(path):
         words = line.split()
         if words:
             rows.append([float(word) for word in words])
-    if len(rows) < 2 or any(len(row) != 8 for row in rows):
-        sys.exit(f"plot_top: {path} is not the top bench's four-vector wrdata file")
+    if len(rows) < 2 or any(len(row) != 10 for row in rows):
+        sys.exit(f"plot_top: {path} is not the top bench's five-vector wrdata file")
     step = max(1, len(rows) // 20000)
     rows = rows[::step]
-    return [[row[index] for row in rows] for index in (0, 1, 3, 5, 7)]
+    return [[row[index] for row in rows] for index in (0, 1, 3, 5, 7, 9)]
 
 
 def main():
@@ -34,7 +34,7 @@ def main():
         path = RUNS / name / "top_plot.dat"
         if not path.is_file():
             sys.exit(f"plot_top: {path} is missing; run make top")
-        time, vout, gate, fire, done = read(path)
+        time, vout, gate, fire, done, reset = read(path)
         micro = [value * 1e6 for value in time]
         axes[0][column].plot(micro, vout, linewidth=0.8)
         axes[0][column].axhspan(1.176, 1.224, color="0.9")
@@ -43,6 +43,7 @@ def main():
         axes[1][column].plot(micro, gate, linewidth=0.6, label="G")
         axes[1][column].plot(micro, fire, linewidth=0.8, label="FIRE")
         axes[1][column].plot(micro, done, linewidth=0.8, label="DONE")
+        axes[1][column].plot(micro, reset, linewidth=0.8, label="RSTN")
         axes[1][column].set_xlabel("time (us)")
     axes[0][0].set_ylabel("VOUT (V)")
     axes[1][0].set_ylabel("G, FIRE, DONE (V)")

@@ -5,6 +5,7 @@ module sequencer #(
 ) (
     input  logic       clk,
     input  logic       tm,         // test mode; low holds everything in reset
+    input  logic       vout_ok,    // VOUT monitor, supplied from VIN; low while VOUT is too low for this logic
     input  logic       hi,         // window comparator, G - GF above the upper edge
     input  logic       lo,         // window comparator, G - GF below the lower edge
     input  logic [3:0] limit,      // highest count that still passes
@@ -23,11 +24,15 @@ module sequencer #(
   } state_t;
 
   // RESET SYNCHRONISER
-  // tm asserts the reset at once and releases it on a clock edge.
-  logic reset_meta, reset_n;
+  // tm low, or VOUT too low for this logic, asserts the reset at once; it is released on a clock
+  // edge. After a collapse of VOUT the flops may hold anything, and the monitor holds them in reset
+  // until VOUT is back, so the sequence starts again from the settle wait.
+  logic run, reset_meta, reset_n;
 
-  always_ff @(posedge clk or negedge tm) begin
-    if (!tm) begin
+  assign run = tm & vout_ok;
+
+  always_ff @(posedge clk or negedge run) begin
+    if (!run) begin
       reset_meta <= 1'b0;
       reset_n    <= 1'b0;
     end else begin

@@ -47,7 +47,7 @@ Iload vout 0 {iload}
 Dload 0 vout dload
 .model dload d(is=1e-15 rs=100)
 
-xcore vin 0 vout vref ibias en tm fire hi lo fb fb ldo_core
+xcore vin 0 vout vref ibias en tm fire hi lo fb fb rstn ldo_core
 """
 
 
