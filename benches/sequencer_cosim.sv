@@ -21,12 +21,13 @@ module sequencer_cosim (
   // LOSS OF THE LOGIC SUPPLY (bench model)
   // The sequencer runs from VOUT. `supply` is VOUT above 0.5 V, the bench's estimate of the flops'
   // retention voltage. While it is low, every flop takes the state that would ship a bad part: the
-  // reset released, the verdict done and passing with a count of 0. When VOUT returns they keep it
-  // until a reset or a clock edge changes it, as flops that powered up that way would. Nothing of
-  // this is in the product; it lets the top bench show what the VOUT monitor guards against.
+  // reset released, the verdict done and passing with a count of 0. When VOUT returns, a flop whose
+  // asynchronous reset is asserted comes up reset, as a real one does (Verilog alone would wait for
+  // the next edge of the reset or the clock); the others keep the corrupt state. Nothing of this is
+  // in the product; it lets the top bench show what the VOUT monitor guards against.
   wire supply = inputs[9];
 
-  always @(supply) begin
+  always @(supply or dut.run or dut.reset_n) begin
     if (supply === 1'b0) begin
       force dut.reset_meta = 1'b1;
       force dut.reset_n = 1'b1;
@@ -43,6 +44,18 @@ module sequencer_cosim (
       release dut.done;
       release dut.pass;
       release dut.count;
+      if (dut.run === 1'b0) begin
+        dut.reset_meta = 1'b0;
+        dut.reset_n = 1'b0;
+      end
+      if (dut.reset_n === 1'b0) begin
+        dut.state = dut.SETTLE;
+        dut.timer = '0;
+        dut.fire = 1'b0;
+        dut.done = 1'b0;
+        dut.pass = 1'b0;
+        dut.count = '0;
+      end
     end
   end
 

@@ -24,11 +24,11 @@ Rtm tm_source tm 50
 * the tester starts the clock 1 us before TM: nothing clocked runs while TM is low
 Vclk clk_source 0 pulse 0 1.2 {ttm-1u} 2n 2n 48n 100n
 Rclk clk_source clk 50
-* LIMIT = 3
+* LIMIT = 5, from the spread runs: in-window parts count at most 2, the 40 nF part at least 25
 Vlimit limit_source 0 1.2
 Rl0 limit_source limit0 50
-Rl1 limit_source limit1 50
-Rl2 0 limit2 50
+Rl1 0 limit1 50
+Rl2 limit_source limit2 50
 Rl3 0 limit3 50
 Ctm tm 0 20f
 Cclk clk 0 20f
@@ -66,6 +66,11 @@ abridge_out [d_fire d_done d_pass d_count0 d_count1 d_count2 d_count3 d_count4] 
 .model logic_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=0.3n t_fall=0.3n
 Cfire fire 0 10f
 
+* 1 pA/V from every node: with EN low, ss and -20 C, the devices between VOUT (held below ground
+* by the load's current) and the off nodes of the sink and the VOUT monitor left gmin and source
+* stepping without an operating point
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save i(vvin) v(vout) v(xcore.g) v(xcore.gf) v(fire) v(done) v(pass) v(count0) v(count1) v(count2) v(count3) v(count4) v(hi) v(lo) v(rstn)
@@ -78,8 +83,8 @@ let fire_s = -1
 let done_s = -1
 meas tran vout_v avg v(vout) from=$&t_pre to=$&ttm
 meas tran startup_peak_v max v(vout) from=$&ten to=$&ttm
-meas tran fire_s when v(fire)=0.6 rise=1
-meas tran done_s when v(done)=0.6 rise=1
+meas tran fire_s when v(fire)=0.6 rise=1 td=$&ttm
+meas tran done_s when v(done)=0.6 rise=1 td=$&ttm
 let last = length(time) - 1
 let bits = (v(count0)[last] gt 0.6) + 2*(v(count1)[last] gt 0.6) + 4*(v(count2)[last] gt 0.6) + 8*(v(count3)[last] gt 0.6) + 16*(v(count4)[last] gt 0.6)
 let verdict = v(pass)[last] gt 0.6

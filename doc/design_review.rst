@@ -63,13 +63,15 @@ Second round
    * - 1
      - A bad part that nominally counts 3 could count 2 on a part whose window edges sit at
        ±13 mV, so LIMIT has no room for the allowed spread of comparator and sink.
-     - serious if the counts are that close
-     - None needed so far. At tt the in-window parts leave G − GF within 1.4 mV after FIRE, far
-       inside a ±7 mV edge, and the 40 nF part keeps G − GF swinging 270 mV peak to peak, far
-       outside ±13 mV. The counts are 0 for every in-window part at every corner and 10 to 31 for
-       the 40 nF part, so LIMIT = 3 leaves 3 counts below and 7 above. Runs with the edges moved
-       to ±7 and ±13 mV and the sink at ±25 % are not built yet.
-     - top bench at three corners; the spread runs are listed in signoff/pending
+     - serious
+     - Held. The first spread runs also showed that the step sink passed almost no current, so the
+       earlier counts had been made without a step (docs/failures.md). With the sink fixed, the
+       in-window parts count at most 2 with edges at ±7 mV and a 2.5 mA step, and the 40 nF part
+       at least 25 with edges at ±13 mV and a 1.5 mA step. LIMIT is now 5, and two rows of the
+       project's configuration hold the in-window count at LIMIT − 2 or less and the 40 nF count at
+       LIMIT + 2 or more at every corner.
+     - top bench rows spread_good_count and spread_bad_count; the shifted edges are counted on the
+       same transient by an ideal comparator (measure/ringcount.py)
    * - 2
      - Fixed folding sinks cannot absorb an adaptive tail at 5 mA, and sinks sized for 5 mA add
        offset at 0.1 mA.
@@ -80,9 +82,13 @@ Second round
      - With no output capacitor VOUT collapses when FIRE turns on, the sequencer loses its state
        and TM, its only reset, stays high. Raising EN with TM high does the same.
      - serious
-     - A VIN-supplied detector must hold the sequencer in reset while VOUT is too low for its
-       logic. Not built yet. The tester must treat a missing DONE 300 us after TM as a fail.
-     - listed in signoff/pending; tester rule in docs/datasheet.md
+     - Held. A VIN-supplied monitor (cells/vout_mon.cir) compares VOUT × 10/16 with VREF and holds
+       the sequencer in reset while VOUT is below 0.96 V, and while EN is low. With no capacitor the
+       sequence restarts at each collapse and DONE never rises, so the tester's rule that no DONE
+       300 us after TM is a fail (docs/datasheet.md) rejects the part. The EN-after-TM order is
+       covered by the same reset but has no top run of its own.
+     - top bench with 100 pF, row no_capacitor_never_passes, where benches/sequencer_cosim.sv
+       models the flops' loss of state below 0.5 V; sequencer_tb's collapse case
    * - 4
      - The model has no amplifier pole and fixed poles, so it hardly rings with the bad part and
        its agreement row cannot tell.

@@ -22,6 +22,7 @@ TM ────┤       ├─────┤ cascode  │◄──────
            └─ (TM) ─► window_comp: G − GF beyond ±10 mV    │         │
                               │ HI, LO                     │         │
  CLK, TM, LIMIT[3:0] ─► sequencer (1.2 V, supplied from VOUT)        │
+ vout_mon (from VIN): VOUT < 0.96 V ─► reset │                        │
                               │ FIRE             ─► DONE, PASS, COUNT[4:0]
                               └─► step_sink: 2 mA from VOUT to VSS
 ```
@@ -30,7 +31,8 @@ The amplifier's tails, gain-setting pair and folding sinks carry a floor plus a 
 driver's current (IAD), so its output pole follows the crossover from 0.1 to 5 mA. Its output level
 is referenced to VRF, the gate of a replica of the pass stage's transconductor at the current of a
 0.7 mA load, so threshold and temperature cancel. The gate filter's time constant is set from the
-out-of-window capacitor's ring, so a good part counts no exits and a bad one many.
+out-of-window capacitor's ring, so a good part counts at most one or two exits and a bad one many.
+A monitor supplied from VIN holds the sequencer in reset while VOUT is too low for its logic.
 
 | block | file | function |
 |---|---|---|
@@ -38,9 +40,10 @@ out-of-window capacitor's ring, so a good part counts no exits and a bad one man
 | ea | cells/ea.cir | folded-cascode error amplifier with adaptive bias |
 | pass_stage | cells/pass_stage.cir | Mn, Md and the 1:K mirror into the pass device, inrush clamp, replica |
 | divider | cells/divider.cir | rppd divider to 0.6 V with its bypass capacitor |
-| step_sink | cells/step_sink.cir | 2 mA sink switched by FIRE |
+| step_sink | cells/step_sink.cir | 2 mA sink mirrored from the bias, switched in its source by FIRE |
 | gate_filter | cells/gate_filter.cir | RC copy GF of the pass gate |
 | window_comp | cells/window_comp.cir | two comparators, HI and LO, on G − GF |
+| vout_mon | cells/vout_mon.cir | VOUT below 0.96 V holds the sequencer in reset |
 | sequencer | rtl/sequencer.sv | settle wait, FIRE, exit count, verdict |
 
 The leaves are written as SPICE in cells/*.cir, with the reason for each size beside its device.

@@ -49,10 +49,16 @@ bench is 6 to 12.5 degrees at 0.1 and 2.1 mA, and the test mode must reject it.
    and COUNT[4:0], then lower TM, which clears the sequencer.
 5. A part whose DONE has not risen 300 us after TM rose has failed, whatever PASS shows.
 
-LIMIT is 3. In the top bench the in-window parts count 0 at tt, ss_cold and ff_hot. The 40 nF
-part counts 31 at tt (the saturated count, as it keeps oscillating after FIRE), 10 at ss_cold and
-28 at ff_hot. Runs with the window edges and the sink current moved to the ends of their allowed
-spread have not been made yet, so this LIMIT is provisional.
+LIMIT is 5. In the top bench the in-window parts count 0 to 1 exits at tt, ss_cold and ff_hot
+with the nominal window. Counted on the same transients against edges of 7 mV and with the sink
+25 % high (2.5 mA), they count at most 2. The 40 nF part counts 28 to 31 with the nominal window,
+and at least 25 with 13 mV edges and the sink 25 % low (1.5 mA). These counts come from the top
+bench's schematic runs named in the README.
+
+The logic is held in reset while VOUT is below about 0.96 V, by a monitor supplied from VIN. With
+no output capacitor, FIRE collapses VOUT, the sequence starts again after each collapse, and DONE
+never rises, so step 5 rejects the part. Such a part oscillates at about 0.7 MHz with VOUT
+swinging up to VIN, so it should not be left powered longer than the test needs.
 
 ## Typical figures
 

@@ -143,3 +143,59 @@ amplifier's bias line held its charge for the whole 100 us that EN was low.
   with EN low. The stress bench now shows 1.0 nA (tt), 1.1 nA (ss_cold) and 67 nA (ff_hot) from VIN
   with EN low, and the ss_cold run, which had stopped with "timestep too small" as EN rose with TM
   high, completes.
+
+## A step sink that did not step
+
+The spread runs of the top bench (a 2.5 mA and a 1.5 mA step) showed G at ss_cold not moving at
+all when FIRE rose. The step sink alone, fed its 10 uA from a 1.2 V VOUT (benches/step_sink.sp),
+then drew 0.03 mA at tt, 0.0001 mA at ss_cold and 0.63 mA at ff_hot instead of 2 mA.
+
+- Cause: the old sink connected its gate to the 10 uA diode through an HV NMOS switch whose gate
+  was driven from VOUT. The diode sits at 0.8 to 0.9 V and the switch's threshold, with body
+  effect, is about as large, so 1.2 V on its gate could not pass that level. No row measured the
+  step, so the test mode had been judged on counts made almost without one. The out-of-window
+  part's counts came from its own limit cycle, and the in-window parts counted 0 because nothing
+  disturbed them.
+- Fix: the sink's gate stays on the diode, and a wide LV NMOS switch sits in the sink's source,
+  matched by one in the diode's source. The block bench gives 1.87 to 2.13 mA with edges of 60 to
+  80 ns over the three corners. New rows hold the sink's current and edges (step_sink bench) and
+  the step as the whole circuit sees it (top.step_ma, the rise of VIN's current while FIRE is high).
+
+## Long thin-oxide devices in the new sink
+
+The first version of the new sink slowed its switch's fall with a thin-oxide NMOS 50 um long, then
+with two of 10 um in series, and held the sink's floating source with a thin-oxide keeper 10 um
+long. With the 50 um device ngspice found no operating point for the whole circuit (every node NaN),
+although the sink alone solved. With the 10 um devices, top runs at tt (0.8 uF, 300 mohm) and at
+ss_cold (1.2 uF, 300 mohm) stopped with "timestep too small" at a clock edge while nothing else
+moved, and a run at ss_cold had no operating point. Small changes elsewhere in the deck (a shorter
+stop time, one bridge fewer) made the same runs complete, so the cause was not isolated.
+
+- Cause: not proven. Thin-oxide devices this long and this narrow are the suspect, as the 50 um one
+  alone gave NaN.
+- Fix: the slow driver and the keeper are thick-oxide devices (0.5/6 um and 0.5/20 um), as long
+  HV devices are elsewhere in the design. The sink's fall is 72 to 80 ns, and the keeper lets it
+  pass 0.3 to 1.1 uA with FIRE low in test mode (block bench). The top bench also carries
+  `.option rshunt=1e12`, which gave the ss_cold run its operating point by gmin stepping.
+
+## LIMIT set before the step worked
+
+LIMIT = 3 had been chosen from counts of 0 for the in-window parts, which were made without a step.
+With the sink fixed, an in-window part (0.8 uF, 10 mohm) counts 2 at tt and ss_cold when the window's
+edges sit at 7 mV and the sink draws 2.5 mA, so LIMIT = 3 left one count of margin, not the two
+that the spread row asks for.
+
+- Cause: the counts that set LIMIT were made with a sink that did not step.
+- Fix: LIMIT = 5, from the spread runs: the in-window parts count at most 2 and the 40 nF part at
+  least 25. The spread rows' bounds are LIMIT − 2 and LIMIT + 2 and moved with LIMIT from 1 and 5 to
+  3 and 7. The gap they demand, 4 counts, is unchanged.
+
+## The first run without an output capacitor passed
+
+The first top run with 100 pF in place of the capacitor latched PASS with a count of 0.
+
+- Cause: in the bench's model of the lost logic supply, the flops came back with the corrupt
+  verdict although the monitor's reset was asserted. Verilog applies an asynchronous reset only on
+  its edge, and the reset had fallen while the supply was still lost. A real flop comes up reset.
+- Fix: the model in benches/sequencer_cosim.sv applies a reset that is asserted when the supply
+  returns. The run then restarts the sequence at each collapse and never raises DONE.
