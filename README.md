@@ -22,7 +22,7 @@ TM ────┤       ├─────┤ cascode  │◄──────
            └─ (TM) ─► window_comp: G − GF beyond ±10 mV    │         │
                               │ HI, LO                     │         │
  CLK, TM, LIMIT[3:0] ─► sequencer (1.2 V, supplied from VOUT)        │
- vout_mon (from VIN): VOUT < 0.96 V ─► reset │                        │
+ vout_mon (from VIN): VOUT below 0.96 V ─► sequencer reset           │
                               │ FIRE             ─► DONE, PASS, COUNT[4:0]
                               └─► step_sink: 2 mA from VOUT to VSS
 ```
