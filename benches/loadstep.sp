@@ -27,6 +27,9 @@ Dload 0 vout dload
 Istep vout 0 pwl(0 0 {tstep} 0 {tstep+100n} {istep})
 
 .options method=gear
+* tighter than the default reltol of 1e-3, and 1 pA/V from every node: with the defaults a few
+* mismatch samples stopped with "timestep too small" in the operating point or the DC sweep
+.option reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 optran 1 1 1 0.2u 1m 0

@@ -21,6 +21,9 @@ Iload vout 0 {iload}
 Dload 0 vout dload
 .model dload d(is=1e-15 rs=100) ; 100 ohm: the load's own path, which also keeps the start-up ramp's steps small
 
+* tighter than the default reltol of 1e-3, and 1 pA/V from every node: with the defaults a few
+* mismatch samples stopped with "timestep too small" in the operating point or the DC sweep
+.option reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 optran 1 1 1 0.2u 1m 0

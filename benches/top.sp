@@ -66,6 +66,11 @@ abridge_out [d_fire d_done d_pass d_count0 d_count1 d_count2 d_count3 d_count4] 
 .model logic_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=0.3n t_fall=0.3n
 Cfire fire 0 10f
 
+* 1 pA/V from every node: with EN low, ss and -20 C, the devices between VOUT (held below ground
+* by the load's current) and the off nodes of the sink and the VOUT monitor left gmin and source
+* stepping without an operating point
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save i(vvin) v(vout) v(xcore.g) v(xcore.gf) v(fire) v(done) v(pass) v(count0) v(count1) v(count2) v(count3) v(count4) v(hi) v(lo) v(rstn)

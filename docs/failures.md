@@ -156,38 +156,44 @@ then drew 0.03 mA at tt, 0.0001 mA at ss_cold and 0.63 mA at ff_hot instead of 2
   step, so the test mode had been judged on counts made almost without one. The out-of-window
   part's counts came from its own limit cycle, and the in-window parts counted 0 because nothing
   disturbed them.
-- Fix: the sink's gate is now the diode's own node, released by FIRE (see the next note for the
-  first attempt). New rows hold the sink's current and edges (step_sink bench) and
+- Fix: the sink's gate stays on the diode, and a wide LV NMOS switch sits in the sink's source,
+  matched by one in the diode's source. The block bench gives 1.87 to 2.13 mA with edges of 60 to
+  80 ns over the three corners. New rows hold the sink's current and edges (step_sink bench) and
   the step as the whole circuit sees it (top.step_ma, the rise of VIN's current while FIRE is high).
 
-## A sink switched in its source
+## Long thin-oxide devices in the new sink
 
-The first fix kept the sink's gate on the diode and put a wide thin-oxide switch in the sink's
-source. Its slow driver and its keeper (which held the source node with FIRE low) were thin-oxide
-devices 10 to 50 um long. With the 50 um device ngspice found no operating point for the whole
-circuit (every node NaN), and with the 10 um ones two top runs stopped with "timestep too small" at
-a clock edge while nothing else moved. With thick-oxide devices in their place the top runs
-completed, but a clean-clone CI run then lost 14 of 30 offset samples, 21 of 240 accuracy runs and
-4 of 12 load-step runs to "Transient op failed".
+The first version of the new sink slowed its switch's fall with a thin-oxide NMOS 50 um long, then
+with two of 10 um in series, and held the sink's floating source with a thin-oxide keeper 10 um
+long. With the 50 um device ngspice found no operating point for the whole circuit (every node NaN),
+although the sink alone solved. With the 10 um devices, top runs at tt (0.8 uF, 300 mohm) and at
+ss_cold (1.2 uF, 300 mohm) stopped with "timestep too small" at a clock edge while nothing else
+moved. Small changes elsewhere in the deck (a shorter stop time, one bridge fewer) made the same
+runs complete, so the cause was not isolated.
 
-- Cause: with TM low the diode carries no current, and its node, which was also the gate of the
-  440 um sink, had no other DC path; which samples failed depended on mismatch. The long thin-oxide
-  devices are suspected for the earlier failures but were not isolated.
-- Fix: the sink's gate is the diode's node, held near ground by XMsoff while FIRE is low, so no
-  node floats with TM low or with FIRE low, and no switch passes the diode's level. A weak
-  thick-oxide pull-up with 0.1 pF on its gate line slows the fall. The block bench gives 1.84 to
-  2.12 mA, rising in 66 to 87 ns and falling in 88 to 99 ns, and under 0.1 uA with FIRE low.
-- Still, single offset samples (tt, samples 22, 18, 2 or 29 as the decks changed) and 5 or 6 of the
-  240 accuracy runs then stopped with "timestep too small" in the operating point or the first
-  point of the DC sweep. Each failing deck solved with the old sink, without the VOUT monitor, with
-  the sink removed, or with any small change to the new sink, and gave the same offset to 10 uV in
-  each of those, so the conditioning is marginal rather than one node's fault. Neither
-  `rshunt=1e12` alone, a .nodeset of VOUT and FB, nor an operating-point iteration before the
-  pseudo-transient cured every sample.
-- Fix: every simulation runs with `reltol=1e-4` (tighter than the default 1e-3) and `rshunt=1e12`,
-  from [spice] in signoff/ldo.toml. With them all 30 offset samples, all 240 accuracy runs and all
-  12 load-step runs solve (signoff sim of those three benches at their rows' corners). The offset
-  sigma moved from 0.84 to 0.66 mV with the tighter tolerance.
+- Cause: not proven. Thin-oxide devices this long and this narrow are the suspect, as the 50 um one
+  alone gave NaN.
+- Fix: the slow driver and the keeper are thick-oxide devices (0.5/6 um and 0.5/20 um). The top
+  bench also carries `.option rshunt=1e12`, which gave an ss_cold run its operating point with EN
+  low. With these the top bench completed all 33 runs at the three corners.
+
+## Operating points lost in the DC benches
+
+A clean-clone CI run of the circuit above then lost 14 of 30 offset samples, 21 of 240 accuracy
+runs and 4 of 12 load-step runs to "Transient op failed" or "timestep too small" in the first
+point of the DC sweep. A failing deck solved with the old sink, without the VOUT monitor, with the
+sink removed, or with any one small change to the sink, and gave the same offset to 10 uV each
+time, so the conditioning is marginal rather than one node's fault. Neither `rshunt=1e12` alone, a
+.nodeset of VOUT and FB, nor an operating-point iteration before the pseudo-transient cured every
+sample, while `reltol=1e-4` did.
+
+- A second sink, whose gate is the diode's node held near ground by a pull-down while FIRE is low
+  (so that no node floats), was tried with `reltol=1e-4 rshunt=1e12` for every simulation. The DC
+  benches then solved in full, but in the next CI run 6 of 12 top runs at tt stopped at a clock
+  edge and the 40 nF part's count error reached 2. That sink and the global options were dropped.
+- Fix: the offset, accuracy and load-step decks carry `.option reltol=1e-4 rshunt=1e12`; the other
+  benches keep the defaults with which they solved. The cause in the circuit is not found, and the
+  next change to the core should be run through every bench.
 
 ## LIMIT set before the step worked
 
