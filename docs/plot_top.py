@@ -46,7 +46,7 @@ def main():
         axes[1][column].plot(micro, reset, linewidth=0.8, label="RSTN")
         axes[1][column].set_xlabel("time (us)")
     axes[0][0].set_ylabel("VOUT (V)")
-    axes[1][0].set_ylabel("G, FIRE, DONE (V)")
+    axes[1][0].set_ylabel("G, FIRE, DONE, RSTN (V)")
     axes[1][0].legend(fontsize=7, loc="lower left")
     figure.suptitle("Top bench at tt, schematic: EN at 5 us, TM at 205 us, 0.1 mA load", fontsize=10)
     figure.tight_layout()

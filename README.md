@@ -53,32 +53,43 @@ and generated), and the build netlists them with xschem. cells/ldo_core.spice jo
 ## Results
 
 Every figure is from the schematic in ngspice with the kit's models, from `bash .ci/run` on a
-clean clone of commit 05e0e71 (2026-12-25, 8 cores, 15 minutes), whose `signoff run
+clean clone of commit 87d4e0e (2026-12-25, 8 cores, 23 minutes), whose `signoff run
 signoff/ldo.toml` ended SIGNOFF OPEN. Each is the worst over the row's conditions at the corners
 named. No layout is drawn yet and the model is not built yet, so no figure comes from an extracted
 layout or from the model.
 
 | row | specification | worst figure | where |
 |---|---|---|---|
-| offset_sigma | ≤ 2.5 mV (stretch ≤ 1.5 mV) | 0.84 mV sigma, 30 samples | tt |
-| vout_low | ≥ 1.176 V, mean − 3σ | 1.1872 V | ss_cold, 110 C, 1.6 V |
-| vout_high | ≤ 1.224 V, mean + 3σ | 1.2145 V | ss_cold, 110 C, 1.6 V |
+| offset_sigma | ≤ 2.5 mV (stretch ≤ 1.5 mV) | 0.66 mV sigma, 30 samples | tt |
+| vout_low | ≥ 1.176 V, mean − 3σ | 1.1887 V | ss_cold, 110 C, 1.6 V |
+| vout_high | ≤ 1.224 V, mean + 3σ | 1.2107 V | ss_cold, 110 C, 1.6 V |
 | phase_margin | ≥ 45 degrees | 64.7 degrees | ss_cold, 0.8 uF, 10 mohm, 5 mA |
 | gain_above_esr_zero | ≤ 0 dB | −8.1 dB | ss_cold, 1.2 uF, 300 mohm, 5 mA |
-| bad_cap_phase_margin | ≤ 25 degrees | 12.5 degrees | ss_cold, 40 nF, 2.1 mA |
+| bad_cap_phase_margin | ≤ 25 degrees | 12.4 degrees | ss_cold, 40 nF, 2.1 mA |
 | dropout | ≤ 300 mV | 222.7 mV | ss_cold, 5 mA |
 | undershoot | ≤ 60 mV | 20.3 mV | ff_hot, 0.8 uF, 10 mohm |
-| quiescent_current | ≤ 80 uA | 8.2 uA | tt |
-| psrr_stretch | ≥ 40 dB (stretch) | 36.6 dB, missed | ss_cold, 5 mA |
+| quiescent_current | ≤ 80 uA | 9.7 uA | tt |
+| psrr_stretch | ≥ 40 dB (stretch) | 37.0 dB (tt, ff_hot), missed; no operating point at ss_cold | 5 mA |
 | window_upper_edge | 7 to 13 mV, mean ± 3σ | 8.08 to 12.42 mV | all corners |
 | window_lower_edge | −13 to −7 mV, mean ± 3σ | −12.56 to −7.23 mV | all corners |
 | regulation_typical | 1.176 to 1.224 V | 1.2045 V | tt |
 | regulation | 1.176 to 1.224 V | 1.2034 to 1.2065 V | all corners |
-| startup_time | ≤ 200 us | 99.9 us | tt, 1.2 uF |
+| startup_time | ≤ 200 us | 123.1 us | ss_cold, 1.2 uF |
 | startup_peak | ≤ 1.32 V | 1.2065 V | ff_hot, 0.8 uF |
-| testmode_passes, testmode_count | pass, count error ≤ 1 | pass, count 0, error 0 | all corners |
-| testmode_fails_bad_cap | fail | fail, count 31 (tt), 10 (ss_cold), 28 (ff_hot) | all corners |
+| testmode_passes, testmode_count | pass, count error ≤ 1 | pass, count 0 or 1, error 0 | all corners |
+| testmode_fails_bad_cap, testmode_count_bad_cap | fail, count error ≤ 1 | fail, count 29 (tt), 27 (ss_cold), 31 (ff_hot), error ≤ 1 | all corners |
 | sequencer_bench, sequencer_reset | 0 | 0 | Icarus |
+
+The project's own rows, in signoff/ldo.toml:
+
+| row | bound | worst figure | where |
+|---|---|---|---|
+| sink_current | 1.5 to 2.5 mA | 1.87 to 2.13 mA | step_sink bench, all corners |
+| sink_rise, sink_fall | 50 to 200 ns | 60.7 to 77.2 ns, 72.0 to 80.2 ns | step_sink bench, all corners |
+| step_in_circuit | 1.5 to 2.5 mA | 1.84 to 2.14 mA | top bench, all corners |
+| spread_good_count | ≤ LIMIT − 2 = 3 exits at 7 mV edges, 2.5 mA | 2 | tt and ss_cold, 0.8 uF, 10 mohm |
+| spread_bad_count | ≥ LIMIT + 2 = 7 exits at 13 mV edges, 1.5 mA | 25 | ff_hot, 40 nF |
+| no_capacitor_never_passes | no latched pass with 100 pF | no DONE, no pass | tt, ss_cold |
 
 What is not met or not built is in signoff/pending, which CI prints: the model and its agreement
 row, the sequencer's flow and its slack rows, the amplifier's layout, two planted faults still to

@@ -25,17 +25,19 @@ corner. No figure is from a drawn or extracted layout yet, and the Verilog-A mod
 The logic runs from VOUT, so the test mode works only with the regulator on.
 
 With EN low the regulator draws 1.0 nA from VIN at tt (1.1 nA at ss_cold, 67 nA at ff_hot),
-besides the 1 uA that IBIAS sinks; this is from the lv_stress bench on the schematic.
+besides the 1 uA that IBIAS sinks; this is from the lv_stress bench on the schematic, run before
+the VOUT monitor and the present step sink were added and not rerun since. With EN high, no load
+and TM low it draws 9.7 uA at tt (iq bench).
 
 ## Output capacitor
 
 VOUT needs an off-chip ceramic capacitor of 0.8 to 1.2 uF (1 uF ±20 %) with an ESR of 10 to
 300 mohm. Stability does not rest on the ESR zero. Over this window the loopgain bench gives a phase
-margin of 64.7 to 108.5 degrees at 0.1, 1 and 5 mA at tt, ss_cold and ff_hot.
+margin of 64.7 to 108.6 degrees at 0.1, 1 and 5 mA at tt, ss_cold and ff_hot.
 
 A part well outside the window rings or oscillates. The project's out-of-window part is 40 nF with
 0.15 ohm ESR (a wrong part of about one twenty-fifth of the value). Its phase margin in the same
-bench is 6 to 12.5 degrees at 0.1 and 2.1 mA, and the test mode must reject it.
+bench is 5.6 to 12.4 degrees at 0.1 and 2.1 mA, and the test mode must reject it.
 
 ## Tester procedure
 
@@ -51,9 +53,9 @@ bench is 6 to 12.5 degrees at 0.1 and 2.1 mA, and the test mode must reject it.
 
 LIMIT is 5. In the top bench the in-window parts count 0 to 1 exits at tt, ss_cold and ff_hot
 with the nominal window. Counted on the same transients against edges of 7 mV and with the sink
-25 % high (2.5 mA), they count at most 2. The 40 nF part counts 28 to 31 with the nominal window,
+25 % high (2.5 mA), they count at most 2. The 40 nF part counts 27 to 31 with the nominal window,
 and at least 25 with 13 mV edges and the sink 25 % low (1.5 mA). These counts come from the top
-bench's schematic runs named in the README.
+bench's schematic runs in the CI run named in the README.
 
 The logic is held in reset while VOUT is below about 0.96 V, by a monitor supplied from VIN. With
 no output capacitor, FIRE collapses VOUT, the sequence starts again after each collapse, and DONE
