@@ -32,7 +32,7 @@ C {lab_pin.sym} 1460 30 0 0 {name=l13 sig_type=std_logic lab=fd}
 C {lab_pin.sym} 1420 0 0 0 {name=l14 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1460 -30 0 0 {name=l15 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1460 0 0 0 {name=l16 sig_type=std_logic lab=VOUT}
-T {the current rises in 60 to 80 ns in the block run whatever this length} 1420 50 0 0 0.2 0.2 {}
+T {small, fast pull-up: the current then rises in 61 to 77 ns (block bench)} 1420 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 0 0 0 {name=Msd w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 0 {name=l17 sig_type=std_logic lab=ISK}
 C {lab_pin.sym} 1900 0 0 0 {name=l18 sig_type=std_logic lab=ISK}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 20 190 0 0 {name=l25 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} -20 220 0 0 {name=l26 sig_type=std_logic lab=ISK}
 C {lab_pin.sym} 20 250 0 0 {name=l27 sig_type=std_logic lab=ss}
 C {lab_pin.sym} 20 220 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {220 diodes: 2.0 mA at tt, 1.86 at ss and -20 C, 2.12 at ff and 110 C} -20 270 0 0 0.2 0.2 {}
+T {220 diodes: 1.99 mA at tt, 1.87 at ss and -20 C, 2.13 at ff and 110 C (block bench)} -20 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 220 0 0 {name=Mssw w=220u l=0.13u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 190 0 0 {name=l29 sig_type=std_logic lab=ss}
 C {lab_pin.sym} 460 220 0 0 {name=l30 sig_type=std_logic lab=fd}

@@ -7,7 +7,7 @@
 * is driven at VIN level, so RSTN is low even with VOUT at 0 V. IMT (1 uA) and IML (0.5 uA) come
 * from the bias block and are off with EN low, when ENV and ENB force the reset.
 * COMPARATOR, FIRST STAGE
-XM1 d1 TAP IMT VIN sg13_hv_pmos w=8u l=1u ng=2 ; tap side: 0.06 uA/sq keeps the pair weakly inverted, so its source sits 0.15 V lower for the tail's headroom at VIN 1.49 V
+XM1 d1 TAP IMT VIN sg13_hv_pmos w=8u l=1u ng=2 ; tap side: 0.06 uA/sq keeps the pair weakly inverted, which lowers its source for the tail's headroom at low VIN
 XM2 o1 VREF IMT VIN sg13_hv_pmos w=8u l=1u ng=2 ; matched to XM1; 150 mV apart in regulation, so a few mV of offset moves the trip by 0.5 %
 XM3 d1 d1 VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ; mirror diode on the tap's side: VOUT low gives o1 the whole tail in the sink
 XM4 o1 d1 VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ; matched to XM3

@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=d1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=IMT}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VIN}
-T {tap side: 0.06 uA/sq keeps the pair weakly inverted, so its source sits 0.15 V lower for the tail's headroom at VIN 1.49 V} -20 50 0 0 0.2 0.2 {}
+T {tap side: 0.06 uA/sq keeps the pair weakly inverted, which lowers its source for the tail's headroom at low VIN} -20 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 0 0 0 {name=M2 w=8u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 30 0 0 {name=l5 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 460 0 0 0 {name=l6 sig_type=std_logic lab=VREF}
