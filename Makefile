@@ -74,7 +74,7 @@ check: test
 
 top: all
 	signoff sim signoff/ldo.toml top --corner tt
-	$(PYTHON) docs/plot_top.py
+	$(PYTHON) doc/plot_top.py
 
 clean:
 	rm -rf $(BUILD)

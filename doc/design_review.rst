@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice by reading and hand calculation before circuits existed. The first
 round gave R1 to R5, which changed the plan before the first circuit was drawn. The second round
 gave cases 1 to 4 below, which we then checked against the first-cut schematic. The runs that show
-each fix, with what they printed, are in docs/review.md.
+each fix, with what they printed, are in doc/review.md.
 
 First round
 -----------
@@ -65,7 +65,7 @@ Second round
        ±13 mV, so LIMIT has no room for the allowed spread of comparator and sink.
      - serious
      - Held. The first spread runs also showed that the step sink passed almost no current, so the
-       earlier counts had been made without a step (docs/failures.md). With the sink fixed, the
+       earlier counts had been made without a step (doc/failures.md). With the sink fixed, the
        in-window parts count at most 2 with edges at ±7 mV and a 2.5 mA step, and the 40 nF part
        at least 25 with edges at ±13 mV and a 1.5 mA step. LIMIT is now 5, and two rows of the
        project's configuration hold the in-window count at LIMIT − 2 or less and the 40 nF count at
@@ -85,7 +85,7 @@ Second round
      - Held. A VIN-supplied monitor (cells/vout_mon.cir) compares VOUT × 10/16 with VREF and holds
        the sequencer in reset while VOUT is below 0.96 V, and while EN is low. With no capacitor the
        sequence restarts at each collapse and DONE never rises, so the tester's rule that no DONE
-       300 us after TM is a fail (docs/datasheet.md) rejects the part. The EN-after-TM order is
+       300 us after TM is a fail (doc/datasheet.md) rejects the part. The EN-after-TM order is
        covered by the same reset but has no top run of its own.
      - top bench with 100 pF, row no_capacitor_never_passes, where benches/sequencer_cosim.sv
        models the flops' loss of state below 0.5 V; sequencer_tb's collapse case

@@ -1,4 +1,4 @@
-"""Plots VOUT and the pass gate G of the top bench's runs at tt into docs/top_tt.png.
+"""Plots VOUT and the pass gate G of the top bench's runs at tt into doc/top_tt.png.
 
 Reads build/signoff/ldo.sim.top/spec/top/{tt,tt_badcap_1}/top_plot.dat, written by `make top`.
 """
@@ -50,7 +50,7 @@ def main():
     axes[1][0].legend(fontsize=7, loc="lower left")
     figure.suptitle("Top bench at tt, schematic: EN at 5 us, TM at 205 us, 0.1 mA load", fontsize=10)
     figure.tight_layout()
-    figure.savefig("docs/top_tt.png", dpi=80)
+    figure.savefig("doc/top_tt.png", dpi=80)
 
 
 if __name__ == "__main__":

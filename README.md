@@ -95,7 +95,7 @@ What is not met or not built is in signoff/pending, which CI prints: the model a
 row, the sequencer's flow and its slack rows, the amplifier's layout, two planted faults still to
 come, and the rows and studies listed there with their reasons.
 
-![VOUT and G in the top bench at tt](docs/top_tt.png)
+![VOUT and G in the top bench at tt](doc/top_tt.png)
 
 ## Getting started
 
@@ -103,7 +103,7 @@ The tools come with the machine: ngspice 45 with d_cosim, Icarus Verilog, xschem
 PDK under PDK_ROOT (default /opt/pdk) and `signoff`, the project's sign-off tool, which must be
 installed. Two commands do everything on a fresh machine:
 
-    make setup top      # the whole circuit at tt: start-up, regulation, test mode, docs/top_tt.png
+    make setup top      # the whole circuit at tt: start-up, regulation, test mode, doc/top_tt.png
     make setup check    # the tests and the whole sign-off, as CI runs them (.ci/run)
 
 `make check` runs the measurement tests (pytest), then `signoff run signoff/ldo.toml`, and prints
@@ -124,5 +124,5 @@ One bench at one corner, while designing:
 | measure/ | phase margin, plateau, dropout, undershoot and ring count from the benches' data |
 | tests/ | pytest cases on typed-in waveforms, planted faults |
 | signoff/ | the locked limits, the configuration and the pending list |
-| docs/ | datasheet, review table, design failures, the top plot and its script |
+| doc/ | datasheet, review tables, design failures, the top plot and its script |
 | doc/design_review.rst | the plan's review findings and how each was handled |
