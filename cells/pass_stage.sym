@@ -7,35 +7,36 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 200 {}
-T {@symname} -60 -40 0 0 0.3 0.3 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VIN dir=inout}
-L 4 -100 0 -80 0 {}
-T {VIN} -75 -6 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
-L 4 -100 20 -80 20 {}
-T {VSS} -75 14 0 0 0.15 0.15 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=VE dir=inout}
-L 4 -100 40 -80 40 {}
-T {VE} -75 34 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=G dir=inout}
-L 4 -100 60 -80 60 {}
-T {G} -75 54 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=VOUT dir=inout}
-L 4 -100 80 -80 80 {}
-T {VOUT} -75 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=IAD dir=inout}
-L 4 -100 100 -80 100 {}
-T {IAD} -75 94 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=ICL dir=inout}
-L 4 -100 120 -80 120 {}
-T {ICL} -75 114 0 0 0.15 0.15 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=VRF dir=inout}
-L 4 -100 140 -80 140 {}
-T {VRF} -75 134 0 0 0.15 0.15 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=ENV dir=inout}
-L 4 -100 160 -80 160 {}
-T {ENV} -75 154 0 0 0.15 0.15 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=ENB dir=inout}
-L 4 -100 180 -80 180 {}
-T {ENB} -75 174 0 0 0.15 0.15 {}
+B 4 -100 -100 100 100 {}
+T {@symname} -60 -20 0 0 0.3 0.3 {}
+T {@name} 105 -125 0 0 0.2 0.2 {}
+B 5 -2.5 -122.5 2.5 -117.5 {name=VIN dir=inout}
+L 4 0 -120 0 -100 {}
+T {VIN} 5 -95 0 0 0.15 0.15 {}
+B 5 -2.5 117.5 2.5 122.5 {name=VSS dir=inout}
+L 4 0 100 0 120 {}
+T {VSS} 5 80 0 0 0.15 0.15 {}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=VE dir=in}
+L 4 -120 -60 -100 -60 {}
+T {VE} -95 -66 0 0 0.15 0.15 {}
+B 5 117.5 -62.5 122.5 -57.5 {name=G dir=out}
+L 4 100 -60 120 -60 {}
+T {G} 95 -66 0 1 0.15 0.15 {}
+B 5 117.5 -22.5 122.5 -17.5 {name=VOUT dir=out}
+L 4 100 -20 120 -20 {}
+T {VOUT} 95 -26 0 1 0.15 0.15 {}
+B 5 117.5 17.5 122.5 22.5 {name=IAD dir=out}
+L 4 100 20 120 20 {}
+T {IAD} 95 14 0 1 0.15 0.15 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=ICL dir=in}
+L 4 -120 -20 -100 -20 {}
+T {ICL} -95 -26 0 0 0.15 0.15 {}
+B 5 117.5 57.5 122.5 62.5 {name=VRF dir=out}
+L 4 100 60 120 60 {}
+T {VRF} 95 54 0 1 0.15 0.15 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=ENV dir=in}
+L 4 -120 20 -100 20 {}
+T {ENV} -95 14 0 0 0.15 0.15 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=ENB dir=in}
+L 4 -120 60 -100 60 {}
+T {ENB} -95 54 0 0 0.15 0.15 {}
