@@ -7,17 +7,18 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 80 {}
-T {@symname} -60 -40 0 0 0.3 0.3 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VOUT dir=inout}
-L 4 -100 0 -80 0 {}
-T {VOUT} -75 -6 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=FB dir=inout}
-L 4 -100 20 -80 20 {}
-T {FB} -75 14 0 0 0.15 0.15 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=VSS dir=inout}
-L 4 -100 40 -80 40 {}
-T {VSS} -75 34 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=TAP dir=inout}
-L 4 -100 60 -80 60 {}
-T {TAP} -75 54 0 0 0.15 0.15 {}
+B 4 -60 -80 60 80 {}
+T {@symname} -45 -10 0 0 0.25 0.25 {}
+T {@name} 65 -105 0 0 0.2 0.2 {}
+B 5 -2.5 -102.5 2.5 -97.5 {name=VOUT dir=inout}
+L 4 0 -100 0 -80 {}
+T {VOUT} 5 -75 0 0 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=FB dir=out}
+L 4 60 20 80 20 {}
+T {FB} 55 14 0 1 0.15 0.15 {}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+L 4 0 80 0 100 {}
+T {VSS} 5 60 0 0 0.15 0.15 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=TAP dir=out}
+L 4 60 -20 80 -20 {}
+T {TAP} 55 -26 0 1 0.15 0.15 {}
