@@ -13,12 +13,12 @@ T {@name} 65 -105 0 0 0.2 0.2 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=VOUT dir=inout}
 L 4 0 -100 0 -80 {}
 T {VOUT} 5 -75 0 0 0.15 0.15 {}
-B 5 77.5 17.5 82.5 22.5 {name=FB dir=out}
+B 5 77.5 17.5 82.5 22.5 {name=FB dir=inout}
 L 4 60 20 80 20 {}
 T {FB} 55 14 0 1 0.15 0.15 {}
 B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
 L 4 0 80 0 100 {}
 T {VSS} 5 60 0 0 0.15 0.15 {}
-B 5 77.5 -22.5 82.5 -17.5 {name=TAP dir=out}
+B 5 77.5 -22.5 82.5 -17.5 {name=TAP dir=inout}
 L 4 60 -20 80 -20 {}
 T {TAP} 55 -26 0 1 0.15 0.15 {}
