@@ -7,35 +7,36 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 200 {}
-T {@symname} -60 -40 0 0 0.3 0.3 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VIN dir=inout}
-L 4 -100 0 -80 0 {}
-T {VIN} -75 -6 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
-L 4 -100 20 -80 20 {}
-T {VSS} -75 14 0 0 0.15 0.15 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=VOUT dir=inout}
-L 4 -100 40 -80 40 {}
-T {VOUT} -75 34 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=VREF dir=inout}
-L 4 -100 60 -80 60 {}
-T {VREF} -75 54 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=TAP dir=inout}
-L 4 -100 80 -80 80 {}
-T {TAP} -75 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=ENV dir=inout}
-L 4 -100 100 -80 100 {}
-T {ENV} -75 94 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=ENB dir=inout}
-L 4 -100 120 -80 120 {}
-T {ENB} -75 114 0 0 0.15 0.15 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=IMT dir=inout}
-L 4 -100 140 -80 140 {}
-T {IMT} -75 134 0 0 0.15 0.15 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=IML dir=inout}
-L 4 -100 160 -80 160 {}
-T {IML} -75 154 0 0 0.15 0.15 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=RSTN dir=inout}
-L 4 -100 180 -80 180 {}
-T {RSTN} -75 174 0 0 0.15 0.15 {}
+B 5 -42.5 -92.5 -37.5 -87.5 {name=VIN dir=inout}
+B 5 -2.5 87.5 2.5 92.5 {name=VSS dir=inout}
+B 5 37.5 -92.5 42.5 -87.5 {name=VOUT dir=inout}
+B 5 -122.5 -52.5 -117.5 -47.5 {name=VREF dir=inout}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=TAP dir=inout}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=ENV dir=inout}
+B 5 -122.5 7.5 -117.5 12.5 {name=ENB dir=inout}
+B 5 -122.5 27.5 -117.5 32.5 {name=IMT dir=inout}
+B 5 -122.5 47.5 -117.5 52.5 {name=IML dir=inout}
+B 5 117.5 -2.5 122.5 2.5 {name=RSTN dir=inout}
+P 4 5 -100 -70 100 -70 100 70 -100 70 -100 -70 {}
+L 4 -40 -90 -40 -70 {}
+L 4 40 -90 40 -70 {}
+L 4 0 70 0 90 {}
+L 4 -120 -50 -100 -50 {}
+L 4 -120 -30 -100 -30 {}
+L 4 -120 -10 -100 -10 {}
+L 4 -120 10 -100 10 {}
+L 4 -120 30 -100 30 {}
+L 4 -120 50 -100 50 {}
+L 4 100 0 120 0 {}
+T {VIN} -50 -65 0 0 0.2 0.2 {}
+T {VOUT} 25 -65 0 0 0.2 0.2 {}
+T {VSS} -10 50 0 0 0.2 0.2 {}
+T {VREF} -95 -57 0 0 0.2 0.2 {}
+T {TAP} -95 -37 0 0 0.2 0.2 {}
+T {ENV} -95 -17 0 0 0.2 0.2 {}
+T {ENB} -95 3 0 0 0.2 0.2 {}
+T {IMT} -95 23 0 0 0.2 0.2 {}
+T {IML} -95 43 0 0 0.2 0.2 {}
+T {RSTN} 55 -7 0 0 0.2 0.2 {}
+T {@symname} -30 -20 0 0 0.25 0.25 {}
+T {@name} 105 -90 0 0 0.2 0.2 {}
