@@ -17,7 +17,10 @@ B 5 -122.5 7.5 -117.5 12.5 {name=ENB dir=inout}
 B 5 -122.5 27.5 -117.5 32.5 {name=IMT dir=inout}
 B 5 -122.5 47.5 -117.5 52.5 {name=IML dir=inout}
 B 5 117.5 -2.5 122.5 2.5 {name=RSTN dir=inout}
-P 4 5 -100 -70 100 -70 100 70 -100 70 -100 -70 {}
+L 4 -100 -70 100 -70 {}
+L 4 100 -70 100 70 {}
+L 4 100 70 -100 70 {}
+L 4 -100 70 -100 -70 {}
 L 4 -40 -90 -40 -70 {}
 L 4 40 -90 40 -70 {}
 L 4 0 70 0 90 {}
