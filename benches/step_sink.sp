@@ -34,18 +34,18 @@ xdut vout 0 isk fire step_sink
 
 * NEXT STAGES OF THE BIAS BLOCK
 * the amplifier's line diode and its line capacitor
-Xad iad iad 0 0 sg13_hv_nmos w=4u l=3u ng=1
-Xadc 0 iad 0 0 sg13_hv_nmos w=50u l=50u ng=5
+Xamp_line iad iad 0 0 sg13_hv_nmos w=4u l=3u ng=1
+Xamp_line_cap 0 iad 0 0 sg13_hv_nmos w=50u l=50u ng=5
 * the pass stage's clamp diode, its EN switch, and the replica of Mn with its capacitor
-Xcld icl icl 0 0 sg13_hv_nmos w=1u l=10u ng=1
-Xcoff icl enb 0 0 sg13_hv_nmos w=1u l=0.5u ng=1
-Xrep vrf vrf 0 0 sg13_hv_nmos w=2u l=0.5u ng=1
-Xrepc vrf 0 cap_cmim w=26u l=26u
+Xclamp_diode icl icl 0 0 sg13_hv_nmos w=1u l=10u ng=1
+Xclamp_off icl enb 0 0 sg13_hv_nmos w=1u l=0.5u ng=1
+Xreplica vrf vrf 0 0 sg13_hv_nmos w=2u l=0.5u ng=1
+Xreplica_cap vrf 0 cap_cmim w=26u l=26u
 * gates of the pass stage's other EN switches
-Xgoff vin env vin vin sg13_hv_pmos w=2u l=0.5u ng=1
-Xeoff 0 enb 0 0 sg13_hv_nmos w=1u l=0.5u ng=1
+Xgate_off vin env vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+Xamp_off 0 enb 0 0 sg13_hv_nmos w=1u l=0.5u ng=1
 * the window comparator's input diode
-Xwc iwc iwc 0 0 sg13_hv_nmos w=4u l=16u ng=4
+Xwindow_diode iwc iwc 0 0 sg13_hv_nmos w=4u l=16u ng=4
 * the divider and the VOUT monitor
 xdiv vout_rest fb 0 tap divider
 xmon vin 0 vout_rest vref tap env enb imt iml rstn vout_mon
