@@ -10,7 +10,7 @@ BUILD := build
 NETLISTS := $(LEAVES:%=$(BUILD)/cells/%.spice)
 COSIM := $(BUILD)/sim/sequencer.vvp
 
-.PHONY: all setup netlists rtl schematics check-schematics test signoff check top clean
+.PHONY: all setup netlists rtl schematics check-schematics test signoff check top sweep-cap clean
 
 all: netlists rtl
 
@@ -75,6 +75,12 @@ check: test
 top: all
 	signoff sim signoff/ldo.toml top --corner tt
 	$(PYTHON) doc/plot_top.py
+
+# LONGER SWEEPS, RECORDED IN doc/
+CORES ?= 3
+
+sweep-cap: all
+	$(PYTHON) doc/capacitor_sweep.py $(CORES)
 
 clean:
 	rm -rf $(BUILD)

@@ -1,15 +1,16 @@
-* start-up: EN rising with VOUT from 0, resistive load
+* start-up into a resistive load: EN rising with VOUT from 0
 .include cells/ldo_core.spice
-.param iload=1m cout=1u esr=0.1 badcap=0
+.param iload=5m cout=1u esr=0.1 badcap=0
 .param rload={1.2/iload}
 .param ten=20u
+.csparam ten={ten}
 
 * SUPPLY AND PINS
 Vin vin_s 0 {vdd}
 Rin vin_s vin 0.1
 Vref vref_s 0 0.6
 Rref vref_s vref 10k
-Ven en_s 0 pwl(0 0 {ten} 0 {ten+1u} {vdd})
+Ven en_s 0 pwl(0 0 {ten} 0 {ten+100n} {vdd})
 Ren en_s en 10k
 Ibias 0 ibias 1u
 Rtm tm 0 10k
@@ -20,18 +21,25 @@ Cout vout nesr {cout}
 Resr nesr 0 {esr}
 Rload vout 0 {rload}
 
-.options method=gear
+.option rshunt=1e12
 .control
 set num_threads=1
-save vout vin#branch xdut.ve xdut.g xdut.iad
-tran 0.1u 400u
-wrdata startup.dat v(vout) i(vin) v(xdut.ve) v(xdut.g) v(xdut.iad)
-meas tran vpeak max v(vout) from=20u to=400u
-meas tran ipeak min i(vin) from=20u to=400u
-meas tran vfinal avg v(vout) from=350u to=400u
-meas tran t_in when v(vout)=1.176 rise=1
-let inrush_ma = -ipeak*1000
+save vout vin#branch
+tran 0.1u 420u 0 0.2u
+meas tran vpeak max v(vout) from=$&ten to=420u
+meas tran ipeak min i(vin) from=$&ten to=420u
+meas tran vfinal avg v(vout) from=380u to=420u
+* start-up ends at the last moment that VOUT was outside 1.2 V +- 2 %
+let outside = (v(vout) lt 1.176) or (v(vout) gt 1.224)
+let t_good = vecmax(outside * time)
+let startup_us = (t_good - ten) * 1e6
+let inrush_ma = -ipeak * 1000
+let settled = (vfinal gt 1.176) and (vfinal lt 1.224)
 echo "startup_peak_v = $&vpeak"
 echo "inrush_ma = $&inrush_ma"
+echo "vout_final_v = $&vfinal"
+if settled
+  echo "startup_us = $&startup_us"
+end
 .endc
 .end

@@ -1,8 +1,9 @@
 """Types out benches/blocks/lv_stress.sp: one measure for every thin-oxide device of the core.
 
 Every sg13_lv MOS in the leaves that cells/ldo_core.spice instantiates gets the largest voltage
-across any pair of its four terminals over the run; the deck prints the largest of them all.
-Run: python3 benches/blocks/lv_stress_gen.py
+across any pair of its four terminals over the run; the deck prints the largest of them all. The
+leaves are read from the netlists that `make netlists` writes from the xschem schematics.
+Run: make netlists && python3 benches/blocks/lv_stress_gen.py
 """
 
 import itertools
@@ -93,7 +94,9 @@ def core_ports():
 
 def lv_devices():
     """(device path, [drain, gate, source, bulk] as deck nodes) of every thin-oxide MOS."""
-    leaves = sorted((ROOT / "cells").glob("*.cir"))
+    leaves = sorted((ROOT / "build/cells").glob("*.spice"))
+    if not leaves:
+        raise SystemExit("lv_stress_gen: no netlist in build/cells (run make netlists)")
     cells = subcircuits([CORE] + leaves)
     core_port_names, core_body = cells["ldo_core"]
     core_map = dict(zip(core_port_names, core_ports()))
@@ -101,7 +104,7 @@ def lv_devices():
     for words in core_body:
         instance, *nodes, cell = [word.lower() for word in words if "=" not in word]
         if cell not in cells:
-            raise SystemExit(f"lv_stress_gen: {cell} is not a subcircuit of cells/")
+            raise SystemExit(f"lv_stress_gen: {cell} is not a subcircuit of build/cells/")
         ports, body = cells[cell]
         net_of = {}
         for port, node in zip(ports, nodes):
