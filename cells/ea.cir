@@ -44,5 +44,4 @@ XMpc1 d vcp p1 VIN sg13_hv_pmos w=8u l=1u ng=1 ; cascode
 XMpc2 VE vcp p2 VIN sg13_hv_pmos w=8u l=1u ng=1 ; cascode
 * OUTPUT NODE
 XCve VE VSS cap_cmim w=12u l=12u ; 0.22 pF: the amplifier pole below the gate pole, near the loop budget's 4 x UGF; the loopgain runs give PM 65 to 109 degrees over the window, 6 to 12 with the 40 nF part
-XCW1 VE VSS cparasitic C=20f ; wire to Mn in the pass stage
 .ends

@@ -7,26 +7,32 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 140 {}
-T {@symname} -60 -40 0 0 0.3 0.3 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VIN dir=inout}
-L 4 -100 0 -80 0 {}
-T {VIN} -75 -6 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
-L 4 -100 20 -80 20 {}
-T {VSS} -75 14 0 0 0.15 0.15 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=VREF dir=inout}
-L 4 -100 40 -80 40 {}
-T {VREF} -75 34 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=FB dir=inout}
-L 4 -100 60 -80 60 {}
-T {FB} -75 54 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=VE dir=inout}
-L 4 -100 80 -80 80 {}
-T {VE} -75 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=VRF dir=inout}
-L 4 -100 100 -80 100 {}
-T {VRF} -75 94 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=IAD dir=inout}
-L 4 -100 120 -80 120 {}
-T {IAD} -75 114 0 0 0.15 0.15 {}
+L 4 -100 -80 100 -80 {}
+L 4 100 -80 100 80 {}
+L 4 100 80 -100 80 {}
+L 4 -100 80 -100 -80 {}
+T {@symname} -30 -110 0 1 0.3 0.3 {}
+T {@name} 30 -110 0 0 0.3 0.3 {}
+T {folded cascode} 0 -16 0 0 0.2 0.2 {hcenter=true}
+T {adaptive bias} 0 4 0 0 0.2 0.2 {hcenter=true}
+B 5 -2.5 -102.5 2.5 -97.5 {name=VIN dir=inout}
+L 4 0 -100 0 -80 {}
+T {VIN} 0 -76 0 0 0.2 0.2 {hcenter=true}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+L 4 0 80 0 100 {}
+T {VSS} 0 60 0 0 0.2 0.2 {hcenter=true}
+B 5 -122.5 -52.5 -117.5 -47.5 {name=VREF dir=inout}
+L 4 -120 -50 -100 -50 {}
+T {+ VREF} -95 -56 0 0 0.2 0.2 {}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=FB dir=inout}
+L 4 -120 -30 -100 -30 {}
+T {- FB} -95 -36 0 0 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=VE dir=inout}
+L 4 100 0 120 0 {}
+T {VE} 95 -6 0 1 0.2 0.2 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=VRF dir=inout}
+L 4 -120 30 -100 30 {}
+T {VRF} -95 24 0 0 0.2 0.2 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=IAD dir=inout}
+L 4 -120 50 -100 50 {}
+T {IAD} -95 44 0 0 0.2 0.2 {}

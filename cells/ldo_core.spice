@@ -8,6 +8,7 @@
 xbias VIN VSS IBIAS EN TM env enb iad icl vrf iwc isk imt iml bias
 xea VIN VSS VREF FBY ve vrf iad ea
 xpass VIN VSS ve g VOUT iad icl vrf env enb pass_stage
+XCWve ve VSS cparasitic C=20f ; wire from the drawn amplifier to Mn, estimated until the core is drawn
 xdiv VOUT FBX VSS tap divider
 
 * SEQUENCER RESET
