@@ -78,3 +78,12 @@ top: all
 
 clean:
 	rm -rf $(BUILD)
+
+# LAYOUT
+# The amplifier's layout is drawn by layout/ea.py with the kit's PCells; KLayout's Python module runs it.
+.PHONY: gds
+gds: $(BUILD)/gds/ea.gds
+
+$(BUILD)/gds/ea.gds: layout/ea.py
+	@mkdir -p $(BUILD)/gds
+	$${PYTHON_EXE:-python3} layout/ea.py $@
