@@ -394,7 +394,7 @@ for (index, group, net), xs in spans.items():
 for net, x in riser_x.items():
     ys = [channels[i]["track_y"][(g, n)] for (i, g, n) in spans if n == net]
     assert ys, f"{net} has no track"
-    high = CELL_TOP if net in PORTS else max(ys)
+    high = max(ys + [CELL_TOP - 4.0 * PORTS.index(net) if net in PORTS else 0.0])     # staggered labels
     box("Metal3", x - RISER / 2, min(ys) - 0.2, x + RISER / 2, high)
     for ty in ys:
         via_stack(x, ty, 2, 3)
