@@ -18,7 +18,7 @@ LAYERS = {
 # RULES USED BY THE STRAPS (um)
 CONT, POLY_OVER_CONT, CONT_TO_ACTIV = 0.16, 0.07, 0.30
 VIA, VIA_PAD = 0.19, 0.39
-JUMPER, TRACK, TRACK_PITCH = 0.30, 0.40, 0.80
+JUMPER, TRACK, TRACK_PITCH = 0.30, 0.40, 1.00
 RISER, RISER_PITCH = 0.40, 1.00
 GAP = 2.0
 TAP = 0.80
@@ -232,7 +232,10 @@ for index in range(len(ROWS) + 1):
 channels[4]["lower"].append("VIN")                     # ring tap of the PMOS well
 channels[2]["upper"].append("VSS") if "VSS" not in channels[2]["upper"] else None
 
-RISER_NETS = ["VIN", "VSS", "IAD", "VREF", "FB", "VRF", "VE", "vrefi", "t1", "f1", "f2", "pb", "vcn", "vcp", "d"]
+# Risers join a net's tracks in several channels. The amplifier's output and the mirror node rise at
+# the right, near their devices and away from the inputs, which rise at the left between supplies.
+RISER_NETS = ["VREF", "VIN", "FB", "VSS", "vrefi", "IAD", "VRF", "t1", "f1", "f2", "pb", "vcn", "vcp"]
+RIGHT_RISERS = ["d", "VE"]
 PORTS = ["VIN", "VSS", "VREF", "FB", "VE", "VRF", "IAD"]
 riser_x = {net: 1.0 + RISER_PITCH * k for k, net in enumerate(RISER_NETS)}
 RING_LEFT = riser_x[RISER_NETS[-1]] + 2.5
@@ -357,6 +360,8 @@ CAP_Y = RES_Y + 2.6
 next_x = capacitor("vrefi", 24, RES_RIGHT + 5.0, CAP_Y)
 next_x = capacitor("VE", 12, next_x + 5.0, CAP_Y)
 CELL_TOP = max(RES_TOP + TAP, CAP_Y + 24.6) + 1.0
+RIGHT = max(NMOS_RIGHT, MJ_RIGHT, RES_RIGHT, next_x) + 2.5
+riser_x.update({net: RIGHT + RISER_PITCH * k for k, net in enumerate(RIGHT_RISERS)})
 
 # JUMPERS AND TRACKS
 row_of = {device.name: index for index, row in enumerate(ROWS) for device in row}
