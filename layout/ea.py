@@ -64,7 +64,7 @@ class Device:
     """
 
     def __init__(self, name, pcell, w, l, ng, stripes, gates):
-        self.name, self.pcell, self.w, self.l, self.ng = name, pcell, w, l, ng
+        self.name, self.ng = name, ng
         self.stripes, self.gates = stripes, gates
         assert len(stripes) == ng + 1 and len(gates) == ng, name
         self.cell = layout.create_cell(pcell, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
@@ -75,7 +75,6 @@ class Device:
         self.gate_x = [(b.left, b.right) for b in poly]
         assert len(self.stripe_x) == ng + 1 and len(self.gate_x) == ng, name
         self.width = self.stripe_x[-1] + 0.15
-        self.ways = {way for _, way in stripes} | {"up" if side == "top" else "down" for _, side in gates}
         self.height = w / ng
 
     def place(self, x, y, jumpers, tap_to=None):
@@ -183,7 +182,6 @@ ROWS = [
 GAIN_PAIR = mos("Mj", "p", 30, 1.5, 2, [("f1", "down"), ("t2", "up"), ("f2", "down")], [("VRF", "top"), ("VE", "top")])
 
 
-
 # TAPS
 def tap(kind, x0, y0, x1, y1):
     """A substrate (p) or well (n) tie: Activ, contacts and Metal1 over the box."""
@@ -230,7 +228,7 @@ for index in range(len(ROWS) + 1):
     upper = terminals(above, "down") if above else list(RESISTOR_ROW)
     channels.append({"lower": lower, "upper": upper})
 channels[4]["lower"].append("VIN")                     # ring tap of the PMOS well
-channels[2]["upper"].append("VSS") if "VSS" not in channels[2]["upper"] else None
+assert "VSS" in channels[2]["upper"]                 # ring tap of the NMOS region
 
 # Risers join a net's tracks in several channels. The amplifier's output and the mirror node rise at
 # the right, near their devices and away from the inputs, which rise at the left between supplies.
@@ -242,7 +240,7 @@ RING_LEFT = riser_x[RISER_NETS[-1]] + 2.5
 X0 = RING_LEFT + TAP + 2.0
 
 # VERTICAL STACK
-PAD_ZONE, STRIP = 0.9, 0.8
+PAD_ZONE = 0.9
 y = 0.0
 rows_y = []
 for index, channel in enumerate(channels):
