@@ -11,9 +11,10 @@ Vfb fb_s 0 0.6
 Rfb fb_s fb 60k
 
 * ADAPTIVE LINE AT A 1 MA LOAD
-* 0.281 uA is XMnb's current at the line level of the core's offset bench at 1 mA (tt, schematic).
-* Each current comes from a source with 100 Mohm across it, the output resistance of the PMOS copy
-* that feeds the line; the source is trimmed by that resistor's current at the line's level.
+* 0.281 uA is XMnb's current at the line's level in the core at 1 mA, and the levels below are the
+* lines' levels there (offset bench's circuit, tt, schematic, no mismatch). Each current comes from a
+* source with 100 Mohm across it, the output resistance of the PMOS copy that feeds the line; the
+* source is trimmed by that resistor's current at the line's level.
 Iad vin iad {iad - (vdd - 0.6)/rsource}
 Rad vin iad {rsource}
 Icl vin icl {icl - (vdd - 1.07)/rsource}
@@ -45,7 +46,7 @@ XMbal vbal vbal 0 0 sg13_hv_nmos w=100u l=0.5u ng=50
 .control
 set num_threads=1
 save fb vref ve vbal
-dc vfb 0.58 0.62 20u
+dc vfb 0.58 0.62 100u
 let over = v(ve) - v(vbal)
 meas dc fb_balance find v(fb) when over=0
 let vos = (fb_balance - v(vref)[0])*1000
