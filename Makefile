@@ -12,7 +12,7 @@ COSIM := $(BUILD)/sim/sequencer.vvp
 
 .PHONY: all setup netlists rtl schematics check-schematics test signoff check top sweep-cap clean
 
-all: netlists rtl
+all: netlists rtl gds
 
 netlists: $(NETLISTS)
 
@@ -51,7 +51,7 @@ $(COSIM): rtl/sequencer.sv benches/sequencer_cosim.sv
 # The EDA tools (ngspice 45 with d_cosim, Icarus 13, xschem, signoff) come with the machine.
 TOOLS := ngspice iverilog vvp xschem signoff patch
 APT_PACKAGES := patch
-PIP_PACKAGES := pytest matplotlib
+PIP_PACKAGES := pytest matplotlib klayout
 
 setup:
 	@missing=""; for package in $(APT_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; done; \
@@ -64,12 +64,16 @@ setup:
 test: all check-schematics
 	$(PYTHON) -m pytest -q tests
 
+# SIGN-OFF
+# Every configuration in signoff/ but the locked limits that they include.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/ldo.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # The tests, then the whole sign-off; the pending list is printed whatever the verdict.
 check: test
-	status=0; signoff run signoff/ldo.toml || status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 top: all

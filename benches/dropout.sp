@@ -22,6 +22,12 @@ Dload 0 vout dload
 .model dload d(is=1e-15 rs=100) ; 100 ohm: the load's own path, which also keeps the start-up ramp's steps small
 
 .dc Vin {vdd+0.2} 1.2 -2m
+* OPERATING POINT
+* Where gmin and source stepping fail (5 mA, cold), ngspice falls back on a transient from 0 V,
+* which stopped with "timestep too small"; started with VOUT at its regulated level it ends on the
+* point that a DC sweep of the load reaches. 1 Tohm from every node helps the stepping.
+.option rshunt=1e12
+.nodeset v(vout)=1.2
 .control
 set num_threads=1
 optran 1 1 1 0.2u 1m 0

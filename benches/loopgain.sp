@@ -27,10 +27,17 @@ Iload vout 0 {iload}
 Dload 0 vout dload
 .model dload d(is=1e-15 rs=100) ; 100 ohm: the load's own path, which also keeps the start-up ramp's steps small
 
-* 1 Tohm from every node to ground lets the operating point converge by gmin stepping, where
-* the capacitor plays no part. The transient fallback would end wherever the out-of-window
-* part's start-up limit cycle happened to be.
+* OPERATING POINT
+* 1 Tohm from every node lets gmin stepping converge where it can, as for the out-of-window part
+* at 0.1 mA, whose transient would end on its start-up limit cycle. At 5 mA and cold the stepping
+* fails, and ngspice's transient fallback from 0 V stopped with "timestep too small"; started with
+* VOUT at its regulated level it ends on the point that a DC sweep of the load reaches. A 1 uF
+* branch that AC analysis does not see (1 Tohm there) keeps that transient off the limit cycle
+* with the out-of-window part.
 .option rshunt=1e12
+.nodeset v(vout)=1.2
+Chold vout nhold 1u
+Rhold nhold 0 0.1 ac=1e12
 .control
 set num_threads=1
 optran 1 1 1 0.1u 1m 0

@@ -21,9 +21,15 @@ Iload vout 0 {iload}
 Dload 0 vout dload
 .model dload d(is=1e-15 rs=100) ; 100 ohm: the load's own path, which also keeps the start-up ramp's steps small
 
+* OPERATING POINT
+* Gmin and source stepping fail at 5 mA and cold and leave every node at NaN, from which ngspice's
+* transient fallback cannot start, so the stepping is skipped and the operating point is taken
+* from that transient, started with VOUT at its regulated level.
+.option reltol=1e-4
+.nodeset v(vout)=1.2
 .control
 set num_threads=1
-optran 1 1 1 0.2u 1m 0
+optran 0 0 0 0.2u 1m 0
 save vout vin_s
 ac lin 1 100k 100k
 let gain = abs(v(vout)/v(vin_s))

@@ -8,6 +8,9 @@
 * SUPPLY AND PINS
 Vin vin_s 0 {vdd}
 Rin vin_s vin 0.1
+* the supply's decoupling at the pin: without it one crossing run (ff, -20 C, 1.8 V, 1.2 uF)
+* stopped with "timestep too small" at node vin 4 us after EN rose
+Cvin vin 0 100n
 Vref vref_s 0 0.6
 Rref vref_s vref 10k
 Ven en_s 0 pwl(0 0 {ten} 0 {ten+100n} {vdd})
@@ -21,7 +24,9 @@ Cout vout nesr {cout}
 Resr nesr 0 {esr}
 Rload vout 0 {rload}
 
-.option rshunt=1e12
+* reltol 1e-4 as in the other decks that start the core from a DC point: with the default, three
+* crossing runs stopped with "timestep too small" at node vin just after EN rose
+.option reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save vout vin#branch
