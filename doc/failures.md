@@ -216,3 +216,59 @@ The first top run with 100 pF in place of the capacitor latched PASS with a coun
   its edge, and the reset had fallen while the supply was still lost. A real flop comes up reset.
 - Fix: the model in benches/sequencer_cosim.sv applies a reset that is asserted when the supply
   returns. The run then restarts the sequence at each collapse and never raises DONE.
+
+## Operating points lost at 5 mA and cold
+
+Runs at the crossings (doc/crossings.md) stopped with "Transient op failed, timestep too small":
+the loopgain bench at sf, −20 C, 1.6 V and 5 mA and at ss, −20 C with bcs passives at 2.5 and
+5 mA, the PSRR bench at ss_cold and ss_bcs, the dropout bench at ss_cold_hv. The DC benches
+solved at the same corners, but they find their point at 1 mA and sweep the load from there.
+
+- Cause: at 5 mA and cold ngspice's gmin and source stepping fail, at any load type (a current
+  sink, a resistor, a sink that fades below 0.3 V). With the pass stage's adaptive copy XMcp
+  removed, gmin stepping converged at once, so the stepping path folds through the adaptive bias
+  loop. After the failed stepping every node is NaN, and the transient fallback stopped. With
+  stepping skipped, the transient started from VOUT at 1.2 V ends where a DC sweep of the load
+  from 0.05 mA ends (VOUT 1.19469 V, G 0.69729 V at sf, −20 C, 5 mA).
+- Tried and dropped: the fallback's supply ramp (ngspice calls it not established; the runs ended
+  with the sources short of their values, a 0.7 kHz crossover at 5 mA); rshunt 1e10 (moved the
+  0.1 mA phase margin by up to 6 degrees and still failed at ss_cold); reltol 1e-4 alone; the
+  nodeset with stepping left on in the loopgain bench alone (the 40 nF part at ss_cold and 2.1 mA
+  then failed, a point of a locked row); stepping skipped in the loopgain and dropout benches
+  (tt at 5 mA failed in one, 9 of 13 corners in the other).
+- Fix: `.nodeset v(vout)=1.2` in the loopgain, PSRR and dropout decks. The loopgain deck keeps its
+  stepping and rshunt and gets a 1 uF branch that AC analysis does not see (its resistor is
+  1 Tohm in AC), so the fallback's start-up with the 40 nF part settles instead of ending on its
+  limit cycle. The PSRR deck skips the stepping (`optran 0 0 0`) with reltol 1e-4; the dropout
+  deck keeps it with rshunt. Each then converged at all 13 corners (182 loopgain runs, 13 PSRR,
+  13 dropout). Phase margins moved by at most 0.9 degrees against the earlier deck where both
+  converged. A bound on the adaptive copy's current would let the stepping converge, but it
+  changes the loop's bias and was not made.
+
+## Start-up bench stopped at three crossings
+
+The new start-up bench (240 ohm load) stopped with "timestep too small" at node vin just after EN
+rose in five of 52 crossing runs: ss_cold_hv (0.8 uF, 300 mohm), ff_cold_hv (0.8 uF, both ESRs)
+and ff_wcs (0.8 and 1.2 uF, 10 mohm).
+
+- Cause: numerical. The ff_cold_hv run with 10 mohm completed with the EN edge slowed to 1 us,
+  with 0.2 ohm in place of 0.1 ohm at VIN, or with reltol 1e-4.
+- Fix: reltol 1e-4, as the other decks that start the core have, which left one run (ff_cold_hv,
+  1.2 uF) stopping at node vin; then the supply's decoupling, 100 nF at the VIN pin, as a tester's
+  supply has. All 26 runs at 13 corners then completed.
+
+## The drawn amplifier's first DRC and wiring
+
+The first layouts of the error amplifier (layout/ea.py) failed the kit's DRC and put too much
+wiring on VE.
+
+- Contacts overlapped at the guard rings' corners (CntB, M1.c1): the strips and the ring columns
+  both filled the corners. The columns now fill only between strips.
+- The n-well enclosed its taps by 0.6 um against the thick-oxide rule's 0.62 um (NW.e1): now
+  0.7 um.
+- Ring taps sat too close to the Metal2 and Metal3 tracks (M2.b, M3.b, V2.b), and the VIN track
+  stopped short of its ring column (M2.c1). Rings are now joined where a track crosses a ring
+  column, and the track reaches the column.
+- VE and the mirror's gate d rose beside the inputs, which put 130 fF of wiring on VE, 19 fF of it
+  to the reference input. Routed on the right, VE carries 33 fF and d 29 fF, with no coupling to
+  the reference input (extraction by `signoff extract`).
