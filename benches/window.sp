@@ -10,11 +10,13 @@
 vin vin 0 {vdd}
 vout vout 0 1.2
 
-* TEST MODE AND BIAS
+* TEST MODE, REFERENCE AND BIAS
 vtm tmsrc 0 pwl(0 0 1u 0 1.01u 1.2)
 rtm tmsrc tm 1k
 ctm tm 0 2p
 iwc vin iwc pwl(0 0 1u 0 1.05u 2u)
+vref vref_source 0 0.6
+rref vref_source vref 1k
 
 * GATE
 * The gate is a diode-connected replica of the mirror diode that drives the pass gate (1/100 of
@@ -33,11 +35,12 @@ iinj 0 gf pwl(0 0 11u 0 36u -250n 86u 250n 111u 0)
 
 * DEVICES UNDER TEST
 xfilt vin 0 g gf gate_filter
-xdut vin vout 0 g gf iwc tm hi lo window_comp
+xdut vin vout 0 g gf vref iwc tm hi lo window_comp
 chi hi 0 20f
 clo lo 0 20f
 
-.options method=gear reltol=1e-4
+* 1 pA/V from every node: without it the ring's first exit stopped ss_cold on 'timestep too small'
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save v(g) v(gf) v(hi) v(lo)

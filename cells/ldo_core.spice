@@ -16,5 +16,5 @@ xmon VIN VSS VOUT VREF tap env enb imt iml RSTN vout_mon
 * STABILITY TEST MODE
 xsink VOUT VSS isk FIRE step_sink
 xfilt VIN VSS g gf gate_filter
-xwin VIN VOUT VSS g gf iwc TM HI LO window_comp
+xwin VIN VOUT VSS g gf VREF iwc TM HI LO window_comp
 .ends

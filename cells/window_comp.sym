@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 180 {}
+B 4 -80 -20 80 200 {}
 T {@symname} -60 -40 0 0 0.3 0.3 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VIN dir=inout}
 L 4 -100 0 -80 0 {}
@@ -24,15 +24,18 @@ T {G} -75 54 0 0 0.15 0.15 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=GF dir=inout}
 L 4 -100 80 -80 80 {}
 T {GF} -75 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=IWC dir=inout}
+B 5 -102.5 97.5 -97.5 102.5 {name=VREF dir=inout}
 L 4 -100 100 -80 100 {}
-T {IWC} -75 94 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=TM dir=inout}
+T {VREF} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=IWC dir=inout}
 L 4 -100 120 -80 120 {}
-T {TM} -75 114 0 0 0.15 0.15 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=HI dir=inout}
+T {IWC} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=TM dir=inout}
 L 4 -100 140 -80 140 {}
-T {HI} -75 134 0 0 0.15 0.15 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=LO dir=inout}
+T {TM} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=HI dir=inout}
 L 4 -100 160 -80 160 {}
-T {LO} -75 154 0 0 0.15 0.15 {}
+T {HI} -75 154 0 0 0.15 0.15 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=LO dir=inout}
+L 4 -100 180 -80 180 {}
+T {LO} -75 174 0 0 0.15 0.15 {}
