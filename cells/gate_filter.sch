@@ -4,20 +4,25 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by cells/schgen.py from cells/gate_filter.cir; edit that file, not this one.} 0 -260 0 0 0.4 0.4 {}
-C {iopin.sym} 0 -160 0 0 {name=p1 lab=VIN}
-C {iopin.sym} 160 -160 0 0 {name=p2 lab=VSS}
-C {iopin.sym} 320 -160 0 0 {name=p3 lab=G}
-C {iopin.sym} 480 -160 0 0 {name=p4 lab=GF}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1u l=384u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=G}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=GF}
-T {100 kohm, high against the gate's 5 to 50 kohm so G is barely loaded} -20 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C1 w=28u l=28u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 480 -30 0 0 {name=l3 sig_type=std_logic lab=GF}
-C {lab_pin.sym} 480 30 0 0 {name=l4 sig_type=std_logic lab=VIN}
-T {1.2 pF to VIN, which G follows, plus about 0.8 pF of comparator input, tau 0.2 us} 460 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 0 0 0 {name=CW1 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 960 -30 0 0 {name=l5 sig_type=std_logic lab=GF}
-C {lab_pin.sym} 960 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {GF route to the comparator} 940 50 0 0 0.2 0.2 {}
+T {RC COPY OF THE PASS GATE} -240 -280 0 0 0.5 0.5 {}
+C {iopin.sym} -240 -180 0 1 {name=p1 lab=VIN}
+N -240 -180 200 -180 {lab=VIN}
+N 200 -180 200 -110 {lab=VIN}
+C {sg13g2_pr/cap_cmim.sym} 200 -80 2 1 {name=C1 w=28u l=28u m=1 model=cap_cmim spiceprefix=X}
+T {C1: 1.2 pF to VIN, which G follows, plus about
+0.8 pF of comparator input, tau 0.2 us} 280 -130 0 0 0.2 0.2 {}
+C {iopin.sym} -240 0 0 1 {name=p3 lab=G}
+N -240 0 -30 0 {lab=G}
+C {sg13g2_pr/rppd.sym} 0 0 3 0 {name=R1 w=1u l=384u b=0 m=1 model=rppd body=VSS spiceprefix=X value=99.3k}
+T {R1: 100 kohm, high against the gate's
+5 to 50 kohm so G is barely loaded} -200 110 0 0 0.2 0.2 {}
+N 30 0 400 0 {lab=GF}
+N 200 -50 200 0 {lab=GF}
+N 200 0 200 50 {lab=GF}
+C {iopin.sym} 400 0 0 0 {name=p4 lab=GF}
+C {sg13g2_pr/cap_cpara.sym} 200 80 0 0 {name=CW1 C=20f model=cparasitic spiceprefix=X}
+T {CW1: GF route to
+the comparator} 280 60 0 0 0.2 0.2 {}
+N 200 110 200 180 {lab=VSS}
+N -240 180 200 180 {lab=VSS}
+C {iopin.sym} -240 180 0 1 {name=p2 lab=VSS}

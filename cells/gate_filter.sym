@@ -7,17 +7,18 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 80 {}
-T {@symname} -60 -40 0 0 0.3 0.3 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VIN dir=inout}
-L 4 -100 0 -80 0 {}
-T {VIN} -75 -6 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
-L 4 -100 20 -80 20 {}
-T {VSS} -75 14 0 0 0.15 0.15 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=G dir=inout}
-L 4 -100 40 -80 40 {}
-T {G} -75 34 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=GF dir=inout}
-L 4 -100 60 -80 60 {}
-T {GF} -75 54 0 0 0.15 0.15 {}
+B 4 -60 -40 60 40 {}
+T {@symname} -50 -80 0 0 0.3 0.3 {}
+T {@name} 65 -60 0 0 0.2 0.2 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=VIN dir=inout}
+L 4 0 -60 0 -40 {}
+T {VIN} -10 -35 0 0 0.15 0.15 {}
+B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
+L 4 0 40 0 60 {}
+T {VSS} -10 23 0 0 0.15 0.15 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=G dir=inout}
+L 4 -80 0 -60 0 {}
+T {G} -55 -6 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=GF dir=inout}
+L 4 60 0 80 0 {}
+T {GF} 55 -6 0 1 0.15 0.15 {}

@@ -7,35 +7,37 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 200 {}
-T {@symname} -60 -40 0 0 0.3 0.3 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VIN dir=inout}
-L 4 -100 0 -80 0 {}
-T {VIN} -75 -6 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VOUT dir=inout}
-L 4 -100 20 -80 20 {}
-T {VOUT} -75 14 0 0 0.15 0.15 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=VSS dir=inout}
-L 4 -100 40 -80 40 {}
-T {VSS} -75 34 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=G dir=inout}
-L 4 -100 60 -80 60 {}
-T {G} -75 54 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=GF dir=inout}
-L 4 -100 80 -80 80 {}
-T {GF} -75 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=VREF dir=inout}
-L 4 -100 100 -80 100 {}
-T {VREF} -75 94 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=IWC dir=inout}
-L 4 -100 120 -80 120 {}
-T {IWC} -75 114 0 0 0.15 0.15 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=TM dir=inout}
-L 4 -100 140 -80 140 {}
-T {TM} -75 134 0 0 0.15 0.15 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=HI dir=inout}
-L 4 -100 160 -80 160 {}
-T {HI} -75 154 0 0 0.15 0.15 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=LO dir=inout}
-L 4 -100 180 -80 180 {}
-T {LO} -75 174 0 0 0.15 0.15 {}
+B 4 -120 -100 120 100 {}
+T {@symname} -60 -140 0 0 0.3 0.3 {}
+T {@name} 125 -120 0 0 0.2 0.2 {}
+T {|G - GF| > 10 mV} -60 80 0 0 0.15 0.15 {}
+B 5 -42.5 -122.5 -37.5 -117.5 {name=VIN dir=inout}
+L 4 -40 -120 -40 -100 {}
+T {VIN} -50 -95 0 0 0.15 0.15 {}
+B 5 37.5 -122.5 42.5 -117.5 {name=VOUT dir=inout}
+L 4 40 -120 40 -100 {}
+T {VOUT} 25 -95 0 0 0.15 0.15 {}
+B 5 -2.5 117.5 2.5 122.5 {name=VSS dir=inout}
+L 4 0 100 0 120 {}
+T {VSS} -10 65 0 0 0.15 0.15 {}
+B 5 -142.5 -62.5 -137.5 -57.5 {name=G dir=inout}
+L 4 -140 -60 -120 -60 {}
+T {G} -115 -66 0 0 0.15 0.15 {}
+B 5 -142.5 -42.5 -137.5 -37.5 {name=GF dir=inout}
+L 4 -140 -40 -120 -40 {}
+T {GF} -115 -46 0 0 0.15 0.15 {}
+B 5 -142.5 -2.5 -137.5 2.5 {name=VREF dir=inout}
+L 4 -140 0 -120 0 {}
+T {VREF} -115 -6 0 0 0.15 0.15 {}
+B 5 -142.5 17.5 -137.5 22.5 {name=IWC dir=inout}
+L 4 -140 20 -120 20 {}
+T {IWC} -115 14 0 0 0.15 0.15 {}
+B 5 -142.5 57.5 -137.5 62.5 {name=TM dir=inout}
+L 4 -140 60 -120 60 {}
+T {TM} -115 54 0 0 0.15 0.15 {}
+B 5 137.5 -22.5 142.5 -17.5 {name=HI dir=inout}
+L 4 120 -20 140 -20 {}
+T {HI} 115 -26 0 1 0.15 0.15 {}
+B 5 137.5 17.5 142.5 22.5 {name=LO dir=inout}
+L 4 120 20 140 20 {}
+T {LO} 115 14 0 1 0.15 0.15 {}
