@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -40 60 40 {}
+P 4 5 -60 -40 60 -40 60 40 -60 40 -60 -40 {}
 T {@symname} -50 -80 0 0 0.3 0.3 {}
 T {@name} 65 -60 0 0 0.2 0.2 {}
 B 5 -2.5 -62.5 2.5 -57.5 {name=VIN dir=inout}

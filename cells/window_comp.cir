@@ -55,8 +55,8 @@ XMIC  SINK IDLE VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1    ; holds the sinks off
 
 * HI: TRIPS WHEN G - GF > R * (IOFF + IH) = VREF / 60 = 10 MV
 XMTH  TH   PB   VIN  VIN  sg13_hv_pmos w=320u l=1u ng=16   ; 16 uA tail, weak inversion so it saturates at about 0.1 V
-XRAH  TH   SAH  VSS  rppd w=4u l=44u b=0                   ; 2.86 kohm offset resistor, G side
-XRBH  TH   SBH  VSS  rppd w=4u l=44u b=0                   ; 2.86 kohm offset resistor, GF side
+XRAH  TH   SAH  VSS  rppd w=4u l=44u b=0                   ; 2.87 kohm offset resistor, G side
+XRBH  TH   SBH  VSS  rppd w=4u l=44u b=0                   ; 2.87 kohm offset resistor, GF side
 XMAH  DAH  G    SAH  SAH  sg13_hv_pmos w=480u l=1u ng=24   ; input on G, 480 um2 for 0.3 mV sigma, 50x below the pass density
 XMBH  DBH  GF   SBH  SBH  sg13_hv_pmos w=480u l=1u ng=24   ; input on GF, matched to XMAH
 XLAH  DAH  VSS  VSS  rppd w=1u l=288u b=0                  ; 75 kohm load, 0.45 V at 6 uA
@@ -66,8 +66,8 @@ XMHH  NHH  SINK VSS  VSS  sg13_hv_nmos w=1u l=16u ng=1     ; IH 0.5 uA, one unit
 XSBH  SBH  HIB  NHH  VSS  sg13_hv_nmos w=4u l=0.5u ng=1    ; IH to the GF side while HI is low
 XSAH  SAH  HI   NHH  VSS  sg13_hv_nmos w=4u l=0.5u ng=1    ; IH to the G side while HI is high, edge falls to 7 mV
 XT2H  T2H  PV   VOUT VOUT sg13_lv_pmos w=6u l=2u ng=3      ; second stage tail, 6 uA
-XPAH  XAH  DAH  T2H  T2H  sg13_lv_pmos w=16u l=1u ng=2     ; second stage pair, 1 mV sigma over a first-stage gain of 8
-XPBH  Y2H  DBH  T2H  T2H  sg13_lv_pmos w=16u l=1u ng=2     ; second stage pair
+XPAH  XAH  DAH  T2H  T2H  sg13_lv_pmos w=16u l=0.5u ng=2   ; second stage pair, short for a light load on DAH, 1.1 mV sigma over a first-stage gain of 8
+XPBH  Y2H  DBH  T2H  T2H  sg13_lv_pmos w=16u l=0.5u ng=2   ; second stage pair
 XNAH  XAH  XAH  VSS  VSS  sg13_lv_nmos w=4u l=4u ng=1      ; mirror load diode, 16 um2 for matching
 XNBH  Y2H  XAH  VSS  VSS  sg13_lv_nmos w=4u l=4u ng=1      ; mirror load
 XN3H  Y3H  Y2H  VSS  VSS  sg13_lv_nmos w=1u l=0.5u ng=1    ; third stage, small gate so Y2H slews fast
@@ -91,8 +91,8 @@ XMHL  NHL  SINK VSS  VSS  sg13_hv_nmos w=1u l=16u ng=1     ; IH 0.5 uA
 XSBL  SBL  LOB  NHL  VSS  sg13_hv_nmos w=4u l=0.5u ng=1    ; IH to the G side while LO is low
 XSAL  SAL  LO   NHL  VSS  sg13_hv_nmos w=4u l=0.5u ng=1    ; IH to the GF side while LO is high
 XT2L  T2L  PV   VOUT VOUT sg13_lv_pmos w=6u l=2u ng=3      ; second stage tail
-XPAL  XAL  DAL  T2L  T2L  sg13_lv_pmos w=16u l=1u ng=2     ; second stage pair
-XPBL  Y2L  DBL  T2L  T2L  sg13_lv_pmos w=16u l=1u ng=2     ; second stage pair
+XPAL  XAL  DAL  T2L  T2L  sg13_lv_pmos w=16u l=0.5u ng=2   ; second stage pair
+XPBL  Y2L  DBL  T2L  T2L  sg13_lv_pmos w=16u l=0.5u ng=2   ; second stage pair
 XNAL  XAL  XAL  VSS  VSS  sg13_lv_nmos w=4u l=4u ng=1      ; mirror load diode
 XNBL  Y2L  XAL  VSS  VSS  sg13_lv_nmos w=4u l=4u ng=1      ; mirror load
 XN3L  Y3L  Y2L  VSS  VSS  sg13_lv_nmos w=1u l=0.5u ng=1    ; third stage

@@ -366,8 +366,8 @@ N 1530 520 1530 440 {lab=VOUT}
 N 1500 550 1500 600 {lab=T2H}
 N 1400 600 1600 600 {lab=T2H}
 C {lab_wire.sym} 1560 600 0 0 {name=l117 sig_type=std_logic lab=T2H}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 660 0 0 {name=PAH l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 660 0 1 {name=PBH l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 660 0 0 {name=PAH l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 660 0 1 {name=PBH l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 660 0 0 {name=l118 sig_type=std_logic lab=DAH}
 C {lab_pin.sym} 1640 660 0 1 {name=l119 sig_type=std_logic lab=DBH}
 N 1400 600 1400 630 {lab=T2H}
@@ -446,14 +446,14 @@ N 60 1300 2530 1300 {lab=VSS}
 C {lab_pin.sym} 60 1300 0 0 {name=l127 sig_type=std_logic lab=VSS}
 T {MTH: 16 uA tail, weak inversion
 so it saturates at about 0.1 V} 300 440 0 0 0.2 0.2 {}
-T {RAH: 2.86 kohm offset
+T {RAH: 2.87 kohm offset
 resistor, G side} -260 600 0 0 0.2 0.2 {}
 T {MAH: input on G, 480 um2 for
 0.3 mV sigma, 50x below the
 pass density} -260 715 0 0 0.2 0.2 {}
 T {LAH: 75 kohm load,
 0.45 V at 6 uA} -260 880 0 0 0.2 0.2 {}
-T {RBH: 2.86 kohm offset
+T {RBH: 2.87 kohm offset
 resistor, GF side} 460 600 0 0 0.2 0.2 {}
 T {MBH: input on GF,
 matched to MAH} 440 720 0 0 0.2 0.2 {}
@@ -469,8 +469,9 @@ T {MOH: IOFF 3 uA,
 six units} 1100 1380 0 0 0.2 0.2 {}
 T {T2H: second stage
 tail, 6 uA} 1440 340 0 0 0.2 0.2 {}
-T {PAH: second stage pair, 1 mV sigma
-over a first-stage gain of 8} 1060 610 0 0 0.2 0.2 {}
+T {PAH: second stage pair, short for a light
+load on DAH, 1.1 mV sigma over a
+first-stage gain of 8} 1060 610 0 0 0.2 0.2 {}
 T {PBH: second
 stage pair} 1660 590 0 0 0.2 0.2 {}
 T {NAH: mirror load diode,
@@ -562,8 +563,8 @@ N 1530 1820 1530 1740 {lab=VOUT}
 N 1500 1850 1500 1900 {lab=T2L}
 N 1400 1900 1600 1900 {lab=T2L}
 C {lab_wire.sym} 1560 1900 0 0 {name=l217 sig_type=std_logic lab=T2L}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1960 0 0 {name=PAL l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 1960 0 1 {name=PBL l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1960 0 0 {name=PAL l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 1960 0 1 {name=PBL l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 1960 0 0 {name=l218 sig_type=std_logic lab=DAL}
 C {lab_pin.sym} 1640 1960 0 1 {name=l219 sig_type=std_logic lab=DBL}
 N 1400 1900 1400 1930 {lab=T2L}

@@ -7,10 +7,10 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -120 -100 120 100 {}
+P 4 5 -120 -100 120 -100 120 100 -120 100 -120 -100 {}
 T {@symname} -60 -140 0 0 0.3 0.3 {}
 T {@name} 125 -120 0 0 0.2 0.2 {}
-T {|G - GF| > 10 mV} -60 80 0 0 0.15 0.15 {}
+T {|G - GF| > 10 mV} -55 30 0 0 0.15 0.15 {}
 B 5 -42.5 -122.5 -37.5 -117.5 {name=VIN dir=inout}
 L 4 -40 -120 -40 -100 {}
 T {VIN} -50 -95 0 0 0.15 0.15 {}
