@@ -10,28 +10,13 @@ BUILD := build
 NETLISTS := $(LEAVES:%=$(BUILD)/cells/%.spice)
 COSIM := $(BUILD)/sim/sequencer.vvp
 
-.PHONY: all setup netlists rtl schematics check-schematics test signoff check top sweep-cap clean
+.PHONY: all setup netlists rtl test signoff check top sweep-cap clean
 
 all: netlists rtl gds
 
 netlists: $(NETLISTS)
 
 rtl: $(COSIM)
-
-# SCHEMATICS
-# The .sch and .sym files are typed out from the hand-written .cir files and committed.
-schematics:
-	$(PYTHON) cells/schgen.py $(LEAVES:%=cells/%.cir)
-
-check-schematics:
-	rm -rf $(BUILD)/schcheck && mkdir -p $(BUILD)/schcheck
-	cp $(LEAVES:%=cells/%.cir) $(BUILD)/schcheck/
-	$(PYTHON) cells/schgen.py $(LEAVES:%=$(BUILD)/schcheck/%.cir)
-	for leaf in $(LEAVES); do \
-	  for kind in sch sym; do \
-	    cmp -s $(BUILD)/schcheck/$$leaf.$$kind cells/$$leaf.$$kind || { echo "cells/$$leaf.$$kind differs from what cells/$$leaf.cir gives: run make schematics"; exit 1; }; \
-	  done; \
-	done
 
 # NETLISTS
 # xschem wants a writable ~/.xschem; it writes a leaf's .subckt line as a comment, restored here.
@@ -61,7 +46,7 @@ setup:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "setup: PDK_ROOT holds no ihp-sg13g2"; exit 1; }
 	@mkdir -p $(HOME)/.xschem
 
-test: all check-schematics
+test: all
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF

@@ -82,7 +82,7 @@ Second round
      - With no output capacitor VOUT collapses when FIRE turns on, the sequencer loses its state
        and TM, its only reset, stays high. Raising EN with TM high does the same.
      - serious
-     - Held. A VIN-supplied monitor (cells/vout_mon.cir) compares VOUT × 10/16 with VREF and holds
+     - Held. A VIN-supplied monitor (cells/vout_mon.sch) compares VOUT × 10/16 with VREF and holds
        the sequencer in reset while VOUT is below 0.96 V, and while EN is low. With no capacitor the
        sequence restarts at each collapse and DONE never rises, so the tester's rule that no DONE
        300 us after TM is a fail (doc/datasheet.md) rejects the part. The EN-after-TM order is

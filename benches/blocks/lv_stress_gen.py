@@ -15,6 +15,7 @@ CORE = ROOT / "cells/ldo_core.spice"
 DECK = ROOT / "benches/blocks/lv_stress.sp"
 CORE_INSTANCE = "xcore"
 GROUND = {"vss", "0"}
+KIT_DEVICES = {"cparasitic", "cap_cmim", "rppd"}  # wire loads and passives at the core level
 
 STIMULUS = """\
 * thin-oxide stress: EN and TM off and on in every order, FIRE while settled; VIN current with EN low
@@ -103,6 +104,8 @@ def lv_devices():
     devices = []
     for words in core_body:
         instance, *nodes, cell = [word.lower() for word in words if "=" not in word]
+        if cell in KIT_DEVICES:
+            continue
         if cell not in cells:
             raise SystemExit(f"lv_stress_gen: {cell} is not a subcircuit of build/cells/")
         ports, body = cells[cell]
