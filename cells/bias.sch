@@ -371,3 +371,12 @@ N 2360 780 2360 880 {}
 N 2360 880 2420 880 {}
 C {iopin.sym} 2420 880 0 0 {name=p14 lab=ISK}
 T {10 uA to the step sink} 2370 910 0 0 0.2 0.2 {}
+N 2420 880 2500 880 {}
+N 2500 880 2500 930 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2480 960 0 0 {name=Miskoff w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2500 960 2500 990 {}
+N 2500 990 2500 1300 {}
+C {lab_pin.sym} 2460 960 0 0 {name=l50 sig_type=std_logic lab=tmb}
+T {TM or EN low: holds ISK at VSS, so the sink's
+idle diode and its thin-oxide source switch
+never float up to VIN} 2520 1010 0 0 0.2 0.2 {}

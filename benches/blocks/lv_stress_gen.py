@@ -50,6 +50,11 @@ Dload 0 vout dload
 .model dload d(is=1e-15 rs=100)
 
 xcore vin 0 vout vref ibias en tm fire hi lo fb fb rstn ldo_core
+
+* 1 pA/V from every node, as in the top bench: with EN low at ss_cold the operating point was lost.
+* reltol 1e-4, as in the decks that start the core from a DC point: with the default the ss_cold
+* run stopped with "timestep too small" 5.7 us after TM rose.
+.option rshunt=1e12 reltol=1e-4
 """
 
 
