@@ -24,10 +24,9 @@ corner. No figure is from a drawn or extracted layout yet, and the Verilog-A mod
 
 The logic runs from VOUT, so the test mode works only with the regulator on.
 
-With EN low the regulator draws 1.0 nA from VIN at tt (1.1 nA at ss_cold, 67 nA at ff_hot),
-besides the 1 uA that IBIAS sinks; this is from the lv_stress bench on the schematic, run before
-the VOUT monitor and the present step sink were added and not rerun since. With EN high, no load
-and TM low it draws 9.7 uA at tt (iq bench).
+With EN low the regulator draws 2.3 nA from VIN at tt (1.8 nA at ss_cold, 69 nA at ff_hot),
+besides the 1 uA that IBIAS sinks (lv_stress bench, schematic, 1 uF). With EN high, no load and TM
+low it draws 9.7 uA at tt (iq bench).
 
 ## Output capacitor
 
@@ -41,15 +40,21 @@ bench is 5.6 to 12.4 degrees at 0.1 and 2.1 mA, and the test mode must reject it
 
 ## Tester procedure
 
-1. Power VIN, hold the external load at 0.1 mA, and raise EN. Wait at least 200 us, the start-up
-   limit, so that VOUT has settled.
-2. Start the 10 MHz clock, set LIMIT, and raise TM at least 1 us after the clock starts.
-3. The sequencer leaves reset and waits 400 clocks (40 us) for the comparator and filter to settle.
+1. Power VIN with EN low and check the output capacitor: force 2 uA into VOUT and read VOUT's rise
+   over 20 us. A rise under 10 mV passes. An in-window part rises 0.05 mV and a part with no
+   capacitor about 160 mV (continuity bench, schematic, tt, ss_cold and ff_hot). A part that fails
+   must not be enabled: without its capacitor the loop oscillates from EN rising, VOUT swings up to
+   VIN, and the thin-oxide devices supplied from VOUT see up to 2.07 V (lv_stress bench with
+   100 pF, ff_hot) against their 1.65 V.
+2. Hold the external load at 0.1 mA and raise EN. Wait at least 200 us, the start-up limit, so
+   that VOUT has settled.
+3. Start the 10 MHz clock, set LIMIT, and raise TM at least 1 us after the clock starts.
+4. The sequencer leaves reset and waits 400 clocks (40 us) for the comparator and filter to settle.
    It then turns on the 2 mA sink (FIRE) and counts each exit of the pass gate G from its filtered
    copy GF beyond ±10 mV for 2,000 clocks (200 us).
-4. The sink turns off and DONE rises. PASS is high when COUNT is at most LIMIT. Read DONE, PASS
+5. The sink turns off and DONE rises. PASS is high when COUNT is at most LIMIT. Read DONE, PASS
    and COUNT[4:0], then lower TM, which clears the sequencer.
-5. A part whose DONE has not risen 300 us after TM rose has failed, whatever PASS shows.
+6. A part whose DONE has not risen 300 us after TM rose has failed, whatever PASS shows.
 
 LIMIT is 5. In the top bench the in-window parts count 0 to 1 exits at tt, ss_cold and ff_hot
 with the nominal window. Counted on the same transients against edges of 7 mV and with the sink
@@ -57,10 +62,10 @@ with the nominal window. Counted on the same transients against edges of 7 mV an
 and at least 25 with 13 mV edges and the sink 25 % low (1.5 mA). These counts come from the top
 bench's schematic runs in the CI run named in the README.
 
-The logic is held in reset while VOUT is below about 0.96 V, by a monitor supplied from VIN. With
-no output capacitor, FIRE collapses VOUT, the sequence starts again after each collapse, and DONE
-never rises, so step 5 rejects the part. Such a part oscillates at about 0.7 MHz with VOUT
-swinging up to VIN, so it should not be left powered longer than the test needs.
+The logic is held in reset while VOUT is below 0.96 V (0.958 to 0.960 V at every corner and
+crossing, vout_mon bench), by a monitor supplied from VIN. If a part with no output capacitor is
+enabled despite step 1, FIRE collapses VOUT, the sequence starts again after each collapse, and
+DONE never rises, so step 6 rejects it.
 
 ## Typical figures
 
