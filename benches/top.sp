@@ -39,9 +39,9 @@ Resr nesr 0 {rx}
 Iload vout 0 {iload}
 * the load's own body diode: VOUT cannot be pulled below ground while the core is off
 Dload 0 vout dload
-* 100 ohm: the load's own path. 10 pF: its junction. With none, the node behind the 100 ohm held no
-* charge and ngspice stopped with "trouble with dload" during the 40 nF part's ring (tt; sf, -20 C)
-.model dload d(is=1e-15 rs=100 cjo=10p)
+* 10 pF: its junction. With 100 ohm in series, as the DC benches have, ngspice stopped with "trouble
+* with dload" during the 40 nF part's ring (tt; sf, -20 C), with or without the junction capacitance
+.model dload d(is=1e-15 cjo=10p)
 * SINK SPREAD: the step sink's budget is 2 mA +- 25 %. dsink adds to the step (or, negative, takes
 * from it) while FIRE is high, rising with the sink's own 100 ns. It is a tester-side current at the
 * VOUT pin, outside the IP, and zero in every run but the spread rows.

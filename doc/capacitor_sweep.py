@@ -32,7 +32,11 @@ def farads(text):
 
 
 def simulate(bench, cores, sweeps):
-    """Each run's settings and what it printed, as {settings: {figure: value} or error text}."""
+    """What each run printed, as {(cout, iload): {figure: value} or error text}.
+
+    The other parameters that the bench's rows set are pinned to one value, so that `signoff sim`
+    runs this sweep alone and not every row's conditions as well.
+    """
     command = ["signoff", "sim", "signoff/ldo.toml", bench, "--corner", "tt", "--samples", "0", "-j", cores,
                "--out", str(OUT / bench)]
     for name, values in sweeps.items():
@@ -44,10 +48,12 @@ def simulate(bench, cores, sweeps):
         if not match or match.group(1) != bench:
             continue
         settings = dict(word.split("=", 1) for word in match.group(2).split())
-        key = tuple(sorted(settings.items()))
+        key = (settings.get("cout"), settings.get("iload"))
         text = match.group(3).strip()
         try:
-            runs[key] = {name: float(value) for name, value in (item.split("=", 1) for item in text.split(", "))}
+            # a figure printed twice in one run shows as "first..last"
+            runs[key] = {name: float(value.split("..")[0])
+                         for name, value in (item.split("=", 1) for item in text.split(", "))}
         except ValueError:
             runs[key] = text
     expected = 1
@@ -59,11 +65,11 @@ def simulate(bench, cores, sweeps):
 
 
 def main(cores):
-    top = simulate("top", cores, {"cout": CAPACITORS, "esr": [ESR]})
-    loop = simulate("loopgain", cores, {"cout": CAPACITORS, "esr": [ESR], "iload": LOADS})
+    top = simulate("top", cores, {"cout": CAPACITORS, "esr": [ESR], "badcap": ["0"], "dsink": ["0"]})
+    loop = simulate("loopgain", cores, {"cout": CAPACITORS, "esr": [ESR], "iload": LOADS, "badcap": ["0"]})
     rows = []
     for capacitor in CAPACITORS:
-        run = top[(("cout", capacitor), ("esr", ESR))]
+        run = top[(capacitor, None)]
         row = {"cout_nf": round(farads(capacitor) * 1e9, 3), "esr_ohm": float(ESR)}
         if isinstance(run, dict):
             row.update(finished=1, passed=int(run.get("passed", 0)), failed=int(run.get("failed", 0)),
@@ -73,7 +79,7 @@ def main(cores):
             row.update(finished=0, passed="", failed="", sequencer_count="", ring_count="", count_error="",
                        step_ma="", note=run[:200])
         for load in LOADS:
-            margin = loop[(("cout", capacitor), ("esr", ESR), ("iload", load))]
+            margin = loop[(capacitor, load)]
             name = f"pm_{load.replace('.', 'p')}a_deg"
             row[name] = round(margin["pm_deg"], 2) if isinstance(margin, dict) else ""
             if not isinstance(margin, dict):

@@ -47,7 +47,8 @@ Cout vout nesr {cout}
 Resr nesr 0 {esr}
 Iload vout 0 {iload}
 Dload 0 vout dload
-.model dload d(is=1e-15 rs=100 cjo=10p)
+* the load's body diode as in the top bench, junction capacitance and no series resistance
+.model dload d(is=1e-15 cjo=10p)
 
 xcore vin 0 vout vref ibias en tm fire hi lo fb fb rstn ldo_core
 

@@ -19,7 +19,7 @@ TM ────┤       ├─────┤ cascode  │◄──────
            │                                    G          │         │
            │              gate_filter (RC) ◄────┤          │         │
            │                  │ GF              │          │         │
-           └─ (TM) ─► window_comp: G − GF beyond ±10 mV    │         │
+           └─ (TM) ─► window_comp: G − GF beyond ±VREF/60  │         │
                               │ HI, LO                     │         │
  CLK, TM, LIMIT[3:0] ─► sequencer (1.2 V, supplied from VOUT)        │
  vout_mon (from VIN): VOUT below 0.96 V ─► sequencer reset           │
@@ -32,23 +32,31 @@ driver's current (IAD), so its output pole follows the crossover from 0.1 to 5 m
 is referenced to VRF, the gate of a replica of the pass stage's transconductor at the current of a
 0.7 mA load, so threshold and temperature cancel. The gate filter's time constant is set from the
 out-of-window capacitor's ring, so a good part counts at most one or two exits and a bad one many.
-A monitor supplied from VIN holds the sequencer in reset while VOUT is too low for its logic.
+The window's edges are a ratio, VREF over rppd units matched to the offset resistors, so the
+resistor corner cancels. A monitor supplied from VIN holds the sequencer in reset while VOUT is too
+low for its logic.
 
-| block | file | function |
+| block | source | function |
 |---|---|---|
-| bias | cells/bias.cir | IBIAS mirrors, EN and TM power-down, the replica's current |
-| ea | cells/ea.cir | folded-cascode error amplifier with adaptive bias |
-| pass_stage | cells/pass_stage.cir | Mn, Md and the 1:K mirror into the pass device, inrush clamp, replica |
-| divider | cells/divider.cir | rppd divider to 0.6 V with its bypass capacitor |
-| step_sink | cells/step_sink.cir | 2 mA sink mirrored from the bias, switched in its source by FIRE |
-| gate_filter | cells/gate_filter.cir | RC copy GF of the pass gate |
-| window_comp | cells/window_comp.cir | two comparators, HI and LO, on G − GF |
-| vout_mon | cells/vout_mon.cir | VOUT below 0.96 V holds the sequencer in reset |
+| bias | cells/bias.sch | IBIAS mirrors, EN and TM power-down, the replica's current |
+| ea | cells/ea.sch, layout/ea.py | folded-cascode error amplifier with adaptive bias, drawn |
+| pass_stage | cells/pass_stage.sch | Mn, Md and the 1:K mirror into the pass device, inrush clamp, replica |
+| divider | cells/divider.sch | rppd divider to 0.6 V with its bypass capacitor |
+| step_sink | cells/step_sink.sch | 2 mA sink mirrored from the bias, switched in its source by FIRE |
+| gate_filter | cells/gate_filter.sch | RC copy GF of the pass gate |
+| window_comp | cells/window_comp.sch | two comparators, HI and LO, on G − GF, edges set by VREF |
+| vout_mon | cells/vout_mon.sch | VOUT below 0.96 V holds the sequencer in reset |
 | sequencer | rtl/sequencer.sv | settle wait, FIRE, exit count, verdict |
 
-The leaves are written as SPICE in cells/*.cir, with the reason for each size beside its device.
-cells/schgen.py types out the xschem schematics and symbols (cells/*.sch, cells/*.sym, committed
-and generated), and the build netlists them with xschem. cells/ldo_core.spice joins the leaves.
+The leaves are xschem schematics drawn by hand, with the reason for each size beside its device;
+the build netlists them with xschem, and cells/ldo_core.spice joins them. The error amplifier is
+also drawn in layout: layout/ea.py places the kit's PCells (the input pair in a common-centroid
+array with dummies, the folding sinks and the mirror interdigitated, guard rings) and draws its own
+straps. signoff/ea.toml signs the drawn cell off on its own (DRC, LVS, extraction, its offset, and
+the project's own measurement of two kit rules, layout/rules.py), and every bench that includes the
+core simulates its extracted netlist.
+
+![The drawn error amplifier](doc/ea_layout.png)
 
 ## Results
 

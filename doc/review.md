@@ -1,18 +1,39 @@
 # Review table
 
-Each serious finding of the plan's review, with the run or test that shows its fix and what that run
-printed. All runs are on the schematic, from `bash .ci/run` on a clean clone of commit 87d4e0e
-(2026-12-25) unless another run is named. The findings themselves are in doc/design_review.rst.
+Each serious finding of the plan's two reviews and of the design review of the schematic, with the
+run or test that shows its fix and what that run printed. The findings of the plan's reviews are
+in doc/design_review.rst. Figures from `bash .ci/run` are from its clean-clone run named in the
+README; other runs are named where they are given.
+
+## The plan's first review
 
 | id | fix in the circuit | run or test | printed |
 |---|---|---|---|
-| R1 | Adaptive bias: the amplifier's tails, gain-setting pair and folding sinks mirror IAD, a 10 nA floor plus a copy of Md's current (cells/ea.cir, cells/pass_stage.cir) | loopgain bench at tt, ss_cold and ff_hot; in-window parts at 0.1, 1 and 5 mA over the capacitor and ESR window, the 40 nF part at 0.1 and 2.1 mA | in-window 64.7 to 108.6 degrees (36 runs); 40 nF part 5.6 to 12.4 degrees (6 runs); the adaptive line starts in every top run, with start-up of the in-window parts in 68.5 to 123.1 us |
-| R2 | Gate filter time constant near 0.2 us (cells/gate_filter.cir) | window bench with a decaying 1 MHz ring; top bench at every corner | window bench ring exits 3 in all 60 runs (20 samples at each corner); top bench, with the step sink drawing 1.84 to 2.14 mA: 0 or 1 exits for the 12 in-window runs, 29 (tt), 27 (ss_cold) and 31 (ff_hot) for the 40 nF part, sequencer and transient counts within 1; counted again at 7 mV edges with a 2.5 mA step the in-window parts give at most 2, and at 13 mV edges with a 1.5 mA step the 40 nF part at least 25 |
-| R3 | Output level referenced to VRF, a replica of one Mn finger at the current of a 0.7 mA load (cells/pass_stage.cir) | accuracy bench, 20 mismatch samples at each of 3 corners, 2 supplies and 2 temperatures; offset bench, 30 samples at tt | rows give mean − 3σ 1.1887 V and mean + 3σ 1.2107 V at the worst corner (ss_cold, 110 C, 1.6 V); offset sigma 0.66 mV at 1 mA, 0.76 mV at 0.1 mA and 0.51 mV at 5 mA |
+| R1 | Adaptive bias: the amplifier's tails, gain-setting pair and folding sinks mirror IAD, a 10 nA floor plus a copy of Md's current (cells/ea.sch, cells/pass_stage.sch) | loopgain bench at tt, ss_cold and ff_hot in CI, and at ten crossings (doc/crossings.md); in-window parts at 0.1, 1 and 5 mA over the capacitor and ESR window, the 40 nF part at 0.1 and 2.1 mA | see the README's phase_margin and bad_cap_phase_margin rows; at the crossings (schematic) the in-window parts keep 56.2 degrees or more and the 40 nF part stays below 15 degrees |
+| R2 | Gate filter time constant near 0.2 us (cells/gate_filter.sch) | window bench with a decaying 1 MHz ring; top bench at every corner | window bench: 3 ring exits at every corner and crossing; top bench: see the README's test-mode rows |
+| R3 | Output level referenced to VRF, a replica of one Mn finger at the current of a 0.7 mA load (cells/pass_stage.sch) | accuracy bench, 20 mismatch samples at each of 3 corners, 2 supplies and 2 temperatures; offset bench, 30 samples at tt; both on the extracted amplifier | see the README's vout_low, vout_high and offset_sigma rows |
 | R4 | Model bench at tight tolerances | pytest `test_dip_of_0_4_millivolts` on the undershoot measure | passes; the model bench and its tolerance record are not built yet and are listed in signoff/pending |
-| R5 | Thick-oxide PMOS input pair in the window comparator; thin-oxide devices only in its VOUT-supplied stages and in the sink's driver | lv_stress bench (benches/blocks/lv_stress.sp, typed out by lv_stress_gen.py beside it): EN on, TM on, FIRE, TM off, EN off with TM high, EN on again with TM high, 1 uF; every pair of terminals of all 32 thin-oxide devices; `signoff sim signoff/ldo.toml lv_stress --corner tt,ss_cold,ff_hot`, outside CI, as no row reads it | largest voltage across a thin-oxide device 1.232 V (tt) and 1.220 V (ff_hot), which is VOUT itself, and 1.385 V at ss_cold, where the comparator's second-stage tail node (T2L) dips 0.18 V below ground for a moment as TM rises. That dip is open and listed in signoff/pending. Not yet run with the 40 nF part, whose start-up peak is 1.32 V. These figures were printed before the new step sink and the VOUT monitor were added (commit c301d37) and the bench was not rerun since; its generator has been rerun for the new thin-oxide devices |
+| R5 | Thick-oxide PMOS input pair in the window comparator; thin-oxide devices only in its VOUT-supplied stages and in the sink's driver | lv_stress bench (benches/blocks/lv_stress.sp, typed out by lv_stress_gen.py from the built netlists): EN on, TM on, FIRE, TM off, EN off with TM high, EN on again with TM high; every pair of terminals of all 33 thin-oxide devices; row thin_oxide_stress at every corner | see the README's thin_oxide_stress row; before the row, `signoff sim` at tt, ss_cold and ff_hot (schematic, 2026-12-25) printed 1.257, 1.341 and 1.258 V |
 
-The offset figures at 0.1 and 5 mA are the offset bench's `vos_light_mv` and `vos_heavy_mv`,
-printed beside the row's 1 mA figure. Their sample sigma was computed from the 30 run logs of the
-offset bench in that run. The offset, accuracy and load-step decks now run with reltol = 1e-4,
-which moved the 1 mA offset sigma from 0.84 mV (commit 05e0e71, default reltol) to 0.66 mV.
+## The plan's second review
+
+| id | fix | run or test | printed |
+|---|---|---|---|
+| P1 | The circuit fault is planted on a leaf that stays a schematic: tests/faults/pass_width.patch types the pass device 750 um wide instead of 1500 um (cells/pass_stage.sch), rebuilt with `make netlists`, aimed at the dropout row | dropout bench at ss_cold on a copy with the patch applied, by hand; the fault's own run in CI | 321 mV against 300 by hand (extracted amplifier); CI's faults check: see the README |
+| P2 | Every core figure is labelled "schematic with the extracted amplifier" | the clean-clone CI run right after the amplifier's layout key went into signoff/ldo.toml | its time is in the README, with where the time goes |
+| P4 | No test-mode duration bounds the stress of a missing capacitor, so the tester checks the capacitor before EN: 2 uA into VOUT with EN low, a rise under 10 mV in 20 us passes (doc/datasheet.md, step 1) | lv_stress bench with 100 pF at three corners (schematic, by hand); continuity bench and its rows continuity_with_capacitor and continuity_without_capacitor at every corner | 100 pF: 1.80 V (tt) and 2.07 V (ff_hot) across the comparator's second-stage tail XT2L, against 1.65 V, so the part must never be enabled without its capacitor; continuity: 0.03 to 0.05 mV with 0.8 and 1.2 uF, 158 to 165 mV with 100 pF (schematic, by hand, tt, ss_cold, ff_hot) |
+
+P3 and P5 concern the model, which is not built yet.
+
+## Design review of the schematic
+
+| id | failing case | fix | run or test | printed |
+|---|---|---|---|---|
+| Q1 | The window's edges were R × I with the current from IBIAS, so they followed rppd's sheet resistance: 9.08 to 11.40 mV nominal at the crossings, 0.23 mV of margin at ff_hot | The edge current is VREF over 23 rppd units matched to the offset resistors (cells/window_comp.sch, EDGE CURRENT), so the edge is a ratio, 10.1 mV | window bench, 20 samples at the three corners; every crossing without mismatch (doc/crossings.md) | nominal edges 9.83 to 10.02 mV at all 13 corners (schematic); rows: see the README |
+| Q2 | The loopgain bench lost its operating point at sf, −20 C, 1.6 V, 5 mA and at ss with bcs passives, 2.5 and 5 mA | Gmin stepping folds through the adaptive bias loop at 5 mA and cold, and its failure left NaN behind; VOUT's nodeset, and in the loopgain bench a 1 uF branch that AC does not see (doc/failures.md) | loopgain, PSRR and dropout benches at all 13 corners | 182 loopgain runs, 13 PSRR and 13 dropout runs converged (schematic) |
+| Q3 | The top bench stopped between the window and the 40 nF part | The load's diode in the top bench has a junction capacitance (10 pF); without it the tt run with the 40 nF part stopped too | `make sweep-cap`: the top bench at tt over 13 capacitors from 40 nF to 1.2 uF with 0.15 ohm, and the loopgain bench at 0.1 and 2.1 mA (doc/capacitor_sweep.csv, doc/capacitor_sweep.png) | see below |
+| Q4 | Stress and EN-low figures predated the present sink and monitor | Rerun; the sink's ISK line floated up with EN low at ff_hot and put 1.70 V across the sink's thin-oxide source switch XMsdsw: the bias block now holds ISK at VSS with TM or EN low (XMiskoff, cells/bias.sch). The no-capacitor run at ff_hot completes; the no-capacitor stress is P4 | lv_stress at the three corners; top with 100 pF at ff_hot; row no_capacitor_never_passes at every corner | 1.699 V before the fix, 1.258 V after (ff_hot, schematic); EN-low current 2.3 nA (tt), 1.8 nA (ss_cold), 69 nA (ff_hot); no capacitor at ff_hot: no DONE, no pass (extracted amplifier, by hand) |
+| Q5 | The step sink's bench fed ISK from an ideal 10 uA source | The bench instantiates the bias block, with EN and TM from the tester and the bias block's other outputs loaded by their next stages | step_sink bench at the three corners and the ten crossings | 1.80 to 2.10 mA, edges 56 to 92 ns (schematic, doc/crossings.md) |
+| Q6 | benches/blocks/startup_tb.sp was in no configuration | It is benches/startup.sp, start-up into a 240 ohm load, with rows startup_loaded_time and startup_loaded_peak, and a crossing row | startup bench at 13 corners | 55 to 107 us, peak at most 1.197 V (schematic) |
+| Q7 | Two documentation folders | docs/ moved into doc/ | — | — |
+| Q8 | The xschem views were typed out by a schematic writer | Every leaf drawn by hand in xschem, wired, with titled sections and each size's reason beside its device; the writer and the .cir copies removed | the netlist that xschem writes from each new schematic compared once with the one from the typed-out view | the same devices, models, sizes, connections and port order for all eight leaves (XCW1 moved from ea to the core, XMiskoff added to bias afterwards) |
