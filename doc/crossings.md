@@ -111,3 +111,98 @@ row's 40 dB at every corner, as it does at the three sign-off corners (signoff/p
 vout_mon: VOUT ramped up to 1.3 V and back at 2 mV/us. The reset is released at 0.9593 to 0.9600 V
 and asserted at 0.9579 to 0.9586 V at all 13 corners, against the project's rows of 0.85 to 1.1 V.
 All met.
+
+## Window comparator and gate filter
+
+window, with the ring and the slow ramp of the bench; edges at 10 mV nominal, 7 to 13 mV for the
+rows. These runs are of the comparator whose edges are set by VREF over matched rppd units
+(doc/review.md, Q1). Before that change the nominal edges ran from 9.08 mV (ss with bcs passives)
+to 11.40 mV (ff with wcs passives).
+
+| corner | upper edge (mV) | lower edge (mV) | hysteresis, upper / lower (mV) | ring exits |
+|---|---|---|---|---|
+| tt | 9.957 | −9.954 | 2.93 / 2.93 | 3 |
+| ss_cold | 9.997 | −9.997 | 2.95 / 2.95 | 3 |
+| ff_hot | 9.900 | −9.898 | 2.90 / 2.91 | 3 |
+| ss_cold_hv | 9.976 | −9.975 | 2.95 / 2.94 | 3 |
+| ff_hot_lv | 9.914 | −9.912 | 2.91 / 2.92 | 3 |
+| ss_hot_lv | 9.902 | −9.900 | 2.96 / 2.96 | 3 |
+| ff_cold_hv | 9.978 | −9.975 | 2.91 / 2.91 | 3 |
+| sf_cold | 9.966 | −9.965 | 2.93 / 2.93 | 3 |
+| sf_hot | 9.833 | −9.830 | 2.92 / 2.92 | 3 |
+| fs_cold | 10.018 | −10.018 | 2.94 / 2.94 | 3 |
+| fs_hot | 9.924 | −9.921 | 2.93 / 2.94 | 3 |
+| ss_bcs | 9.918 | −9.916 | 2.92 / 2.92 | 3 |
+| ff_wcs | 9.978 | −9.975 | 2.94 / 2.95 | 3 |
+
+All met: every nominal edge lies within 10 ± 0.2 mV.
+
+## Step sink (bias, step_sink)
+
+step_sink, with the sink fed by the bias block's own test-mode mirror (doc/review.md, Q5).
+
+| corner | step (mA) | off (uA) | rise (ns) | fall (ns) |
+|---|---|---|---|---|
+| tt | 1.933 | 0.360 | 67.5 | 71.5 |
+| ss_cold | 1.795 | 0.281 | 62.3 | 79.4 |
+| ff_hot | 2.096 | 1.099 | 78.3 | 76.0 |
+| ss_cold_hv | 1.815 | 0.281 | 62.0 | 79.6 |
+| ff_hot_lv | 2.081 | 1.098 | 78.6 | 75.9 |
+| ss_hot_lv | 2.040 | 0.323 | 78.5 | 91.9 |
+| ff_cold_hv | 1.852 | 0.430 | 62.2 | 56.4 |
+| sf_cold | 1.810 | 0.314 | 62.1 | 73.2 |
+| sf_hot | 2.070 | 0.392 | 78.2 | 87.5 |
+| fs_cold | 1.818 | 0.387 | 62.5 | 61.4 |
+| fs_hot | 2.082 | 0.731 | 78.4 | 79.4 |
+| ss_bcs | 1.795 | 0.281 | 62.0 | 79.3 |
+| ff_wcs | 2.096 | 1.099 | 78.6 | 76.1 |
+
+All met (1.5 to 2.5 mA, 50 to 200 ns). The closest is the fall at ff_cold_hv, 56.4 ns.
+
+## The whole circuit with its logic
+
+top, with `--at badcap=0,1`: the 1 uF part and the 40 nF part, the sequencer in d_cosim. These
+runs predate two changes made after them: the bias block's hold of the sink's ISK line with TM or
+EN low (no effect once TM is high) and the top bench's load diode (below).
+
+| corner | 1 uF: VOUT (V), start-up (us), step (mA), verdict, count | 40 nF: verdict, count, transient's count |
+|---|---|---|
+| tt | 1.2045, 93.1, 1.98, pass, 0 | stopped at 272 us, see below |
+| ss_cold | 1.2034, 104.3, 1.84, pass, 1 | fail, 27, 28 |
+| ff_hot | 1.2064, 84.5, 2.15, pass, 0 | fail, 31, 31 |
+| ss_cold_hv | 1.2035, 92.4, 1.86, pass, 1 | fail, 31, 31 |
+| ff_hot_lv | 1.2064, 90.4, 2.13, pass, 0 | fail, 26, 27 |
+| ss_hot_lv | 1.2067, 106.3, 2.09, pass, 0 | fail, 17, 17 |
+| ff_cold_hv | 1.2032, 83.1, 1.90, pass, 1 | fail, 31, 31 |
+| sf_cold | 1.2032, 96.4, 1.86, pass, 1 | stopped at 250 us, see below |
+| sf_hot | 1.2064, 91.3, 2.12, pass, 0 | fail, 25, 25 |
+| fs_cold | 1.2034, 96.7, 1.87, pass, 0 | fail, 30, 31 |
+| fs_hot | 1.2068, 87.4, 2.13, pass, 0 | fail, 21, 21 |
+| ss_bcs | 1.2034, 104.8, 1.84, pass, 0 | fail, 31, 31 |
+| ff_wcs | 1.2064, 84.5, 2.15, pass, 1 | fail, 24, 25 |
+
+The 1 uF part passes and the 40 nF part fails wherever the run finished, with the sequencer's
+count within 1 of the transient's. The 40 nF runs at tt and sf_cold stopped with "timestep too
+small, trouble with dload" during the ring. The load's diode had 100 ohm in series, as in the DC
+benches; without it, and with a junction capacitance of 10 pF, the tt run finished by hand (fail,
+29 exits), as did runs with reltol 1e-4 or a 10 ns step limit,
+while a run with trtol 1 stopped at the same moment. The top bench now has that diode
+(doc/failures.md).
+
+## Thin-oxide stress
+
+lv_stress at the three sign-off corners only (EN and TM off and on in every order, FIRE, 1 uF).
+The first pass showed 1.699 V at ff_hot across the sink's thin-oxide source switch XMsdsw while EN
+was low: the sink's ISK line floated up towards VIN through the leakage of its off mirror. The
+bias block now holds ISK at VSS with TM or EN low (doc/review.md, Q4). After that, 1.257 V (tt),
+1.341 V (ss_cold) and 1.258 V (ff_hot), against 1.65 V; the ss_cold run needed reltol 1e-4 and
+rshunt in the deck. With 100 pF in place of the capacitor the loop oscillates and the stress
+reaches 1.80 V (tt), 1.87 V (ss_cold) and 2.05 V (ff_hot), which is why the tester checks the
+capacitor before EN (doc/datasheet.md). Not run at the crossings.
+
+## Passives against transistors
+
+ss_bcs and ff_wcs are the passives' corners against the transistors'. With the decks as now
+committed no block stops working or misses a row there; the loopgain and PSRR runs that lost their
+operating points at ss_bcs before the decks were mended are in doc/failures.md. `at` cannot
+express a passives' corner, so these two stay in this record rather than in signoff/ldo.toml.
