@@ -33,8 +33,8 @@ $(COSIM): rtl/sequencer.sv benches/sequencer_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # SET-UP
-# The EDA tools (ngspice 45 with d_cosim, Icarus 13, xschem, signoff) come with the machine.
-TOOLS := ngspice iverilog vvp xschem signoff patch
+# The EDA tools (ngspice 45 with d_cosim, Icarus 13, xschem, Magic, Netgen, signoff) come with the machine.
+TOOLS := ngspice iverilog vvp xschem signoff patch magic netgen
 APT_PACKAGES := patch
 PIP_PACKAGES := pytest matplotlib klayout
 

@@ -107,14 +107,16 @@ come, and the rows and studies listed there with their reasons.
 
 ## Getting started
 
-The tools come with the machine: ngspice 45 with d_cosim, Icarus Verilog, xschem, the IHP SG13G2
-PDK under PDK_ROOT (default /opt/pdk) and `signoff`, the project's sign-off tool, which must be
-installed. Two commands do everything on a fresh machine:
+The tools come with the machine: ngspice 45 with d_cosim, Icarus Verilog, xschem, KLayout's Python
+module, Magic and Netgen (which `signoff` drives for the drawn amplifier), the IHP SG13G2 PDK under
+PDK_ROOT (default /opt/pdk) and `signoff`, the project's sign-off tool, which must be installed.
+Two commands do everything on a fresh machine:
 
     make setup top      # the whole circuit at tt: start-up, regulation, test mode, doc/top_tt.png
     make setup check    # the tests and the whole sign-off, as CI runs them (.ci/run)
 
-`make check` runs the measurement tests (pytest), then `signoff run signoff/ldo.toml`, and prints
+`make check` runs the tests (pytest), then `signoff run` on every configuration in signoff/
+(signoff/ldo.toml, the regulator; signoff/ea.toml, the drawn amplifier), and prints
 signoff/pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
@@ -122,15 +124,19 @@ One bench at one corner, while designing:
 
     signoff sim signoff/ldo.toml loopgain --corner tt --at iload=0.1m,5m
 
+Longer studies are make targets whose results are committed: `make sweep-cap` runs the top bench
+over capacitors from 40 nF to 1.2 uF at tt (doc/capacitor_sweep.csv and .png). `make gds` draws the
+amplifier into build/gds/ea.gds.
+
 ## Files
 
 | path | contents |
 |---|---|
-| cells/ | the leaves (.cir, generated .sch and .sym), cells/ldo_core.spice, cells/schgen.py |
+| cells/ | the leaves as xschem schematics and symbols, cells/ldo_core.spice |
+| layout/ | the amplifier's layout script, its picture, the own measurement of two kit rules |
 | rtl/ | the sequencer |
 | benches/ | one ngspice deck per row group, the sequencer's Icarus benches |
 | measure/ | phase margin, plateau, dropout, undershoot and ring count from the benches' data |
-| tests/ | pytest cases on typed-in waveforms, planted faults |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | datasheet, review tables, design failures, the top plot and its script |
-| doc/design_review.rst | the plan's review findings and how each was handled |
+| tests/ | pytest cases on typed-in waveforms and small layouts, planted faults |
+| signoff/ | the locked limits, the two configurations and the pending list |
+| doc/ | datasheet, review tables, crossings, design failures, plots and their scripts |
