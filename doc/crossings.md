@@ -167,14 +167,14 @@ EN low (no effect once TM is high) and the top bench's load diode (below).
 
 | corner | 1 uF: VOUT (V), start-up (us), step (mA), verdict, count | 40 nF: verdict, count, transient's count |
 |---|---|---|
-| tt | 1.2045, 93.1, 1.98, pass, 0 | stopped at 272 us, see below |
+| tt | 1.2045, 93.1, 1.98, pass, 0 | stopped at 272 us; with the present deck fail, 29, 30 |
 | ss_cold | 1.2034, 104.3, 1.84, pass, 1 | fail, 27, 28 |
 | ff_hot | 1.2064, 84.5, 2.15, pass, 0 | fail, 31, 31 |
 | ss_cold_hv | 1.2035, 92.4, 1.86, pass, 1 | fail, 31, 31 |
 | ff_hot_lv | 1.2064, 90.4, 2.13, pass, 0 | fail, 26, 27 |
 | ss_hot_lv | 1.2067, 106.3, 2.09, pass, 0 | fail, 17, 17 |
 | ff_cold_hv | 1.2032, 83.1, 1.90, pass, 1 | fail, 31, 31 |
-| sf_cold | 1.2032, 96.4, 1.86, pass, 1 | stopped at 250 us, see below |
+| sf_cold | 1.2032, 96.4, 1.86, pass, 1 | stopped at 250 us; with the present deck fail, 31, 31 |
 | sf_hot | 1.2064, 91.3, 2.12, pass, 0 | fail, 25, 25 |
 | fs_cold | 1.2034, 96.7, 1.87, pass, 0 | fail, 30, 31 |
 | fs_hot | 1.2068, 87.4, 2.13, pass, 0 | fail, 21, 21 |
@@ -185,9 +185,9 @@ The 1 uF part passes and the 40 nF part fails wherever the run finished, with th
 count within 1 of the transient's. The 40 nF runs at tt and sf_cold stopped with "timestep too
 small, trouble with dload" during the ring. The load's diode had 100 ohm in series, as in the DC
 benches; without it, and with a junction capacitance of 10 pF, the tt run finished by hand (fail,
-29 exits), as did runs with reltol 1e-4 or a 10 ns step limit,
-while a run with trtol 1 stopped at the same moment. The top bench now has that diode
-(doc/failures.md).
+29 exits), as did runs with reltol 1e-4 or a 10 ns step limit, while a run with trtol 1 stopped at
+the same moment. The top bench now has that diode (doc/failures.md), and with it both runs
+finished, rerun through the scratch configuration (the two entries after the semicolons above).
 
 ## Thin-oxide stress
 

@@ -272,3 +272,65 @@ wiring on VE.
 - VE and the mirror's gate d rose beside the inputs, which put 130 fF of wiring on VE, 19 fF of it
   to the reference input. Routed on the right, VE carries 33 fF and d 29 fF, with no coupling to
   the reference input (extraction by `signoff extract`).
+
+## Top bench stopped in the 40 nF part's ring
+
+Two top runs of the 40 nF part (tt, and sf at −20 C and 1.6 V, both on the schematic) stopped with
+"timestep too small, trouble with dload" about 25 us into the count, with VOUT at 1.196 V and
+nothing else moving. The tt run stopped at the same moment with trtol 1 and after a 10 pF junction
+capacitance was given to the diode.
+
+- Cause: numerical, at the node between the load diode's 100 ohm series resistance and its
+  junction. That resistance came from the DC benches, where it tamed the diode's current during the
+  supply ramp of the operating point; the top bench starts from EN low and needs none.
+- Fix: the top and stress benches' load diode has no series resistance and 10 pF of junction
+  capacitance. Both runs then finished (fail, 29 and 31 exits). The same run also finished with
+  reltol 1e-4 or a 10 ns step limit, which were not kept because they slow every top run.
+
+## Sink's source switch over-stressed with EN low
+
+The stress bench, rerun with the present sink, showed 1.699 V at ff_hot across XMsdsw, the thin-
+oxide switch in the source of the sink's diode, while EN was low.
+
+- Cause: with TM or EN low the bias block's test-mode mirror is off and nothing held the ISK line.
+  Its leakage at 110 C pulled ISK, and behind the diode the switch's drain, up towards VIN, while
+  the switch's gate (VOUT) was at ground.
+- Fix: XMiskoff in the bias block holds ISK at VSS whenever tmb is high, which is whenever TM or EN
+  is low. The bench then gives 1.258 V at ff_hot, and a row (thin_oxide_stress) now holds 1.65 V
+  at every corner.
+
+## Window edges followed the resistor corner
+
+Each edge was R × (IOFF + IH) with the current mirrored from IBIAS, so it moved with rppd's sheet
+resistance: 9.08 to 11.40 mV nominal at the crossings, and 0.23 mV of margin on the lower edge's
+row at ff_hot.
+
+- Cause: a current from a fixed bias through a resistor of the process's spread.
+- Fix: a small amplifier holds SET at VREF across 23 rppd units matched to the offset resistors,
+  and the sinks copy that current, so the edge is VREF × 7 × 2 / (23 × 9 × 4) = 10.1 mV whatever
+  the sheet resistance. Window bench: 9.83 to 10.02 mV at all 13 corners; rows met with 1.37 mV of
+  margin at ff_hot (20 samples, schematic).
+
+## Comparator slower than its budget
+
+At 2 mV of overdrive the comparator took 85 ns (113 ns from rest) at tt, against the plan's 50 ns,
+in a deck outside the project.
+
+- Cause: the third stage's 8 um² gate on Y2H, slewed by a few uA, and the second-stage pair's gate
+  load on the first stage's output.
+- Fix: third stage 1/0.5 um, second-stage pair 0.5 um long: 42 ns at tt, ss_cold and ff_hot (the
+  same deck). No committed bench measures the delay; the top bench's count_error holds its effect.
+
+## Edge current held off by its own idle clamp
+
+The first IDLE pull-up of the edge-current loop (0.5/20 um) sourced 0.50 uA at ff, −20 C, 1.8 V,
+as much as its one-unit pull-down, so IDLE stayed high and the sinks off.
+
+- Fix: a 0.5/40 um pull-up and a two-unit (1 uA) pull-down.
+
+## Window bench stopped at ss_cold
+
+After the faster third stage the window bench stopped with "timestep too small" at the ring's first
+exit at ss_cold.
+
+- Fix: `.option rshunt=1e12` in the bench, as the top bench has.
