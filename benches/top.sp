@@ -36,12 +36,11 @@ Cclk clk 0 20f
 * LOAD: THE CAPACITOR UNDER TEST AND THE TESTER'S 0.1 MA
 Cout vout nesr {cx}
 Resr nesr 0 {rx}
-Iload vout 0 {iload}
-* the load's own body diode: VOUT cannot be pulled below ground while the core is off
-Dload 0 vout dload
-* 10 pF: its junction. With 100 ohm in series, as the DC benches have, ngspice stopped with "trouble
-* with dload" during the 40 nF part's ring (tt; sf, -20 C), with or without the junction capacitance
-.model dload d(is=1e-15 cjo=10p)
+* The tester's 0.1 mA as a resistor at the regulated level: unlike a current source it never pulls
+* VOUT below ground while the core is off, so no load diode is needed. With a current source and a
+* diode, ngspice stopped with "trouble with dload" in the ring of the smaller capacitors (tt, 40 and
+* 80 nF; sf, -20 C, 40 nF), whatever the diode's series resistance and junction capacitance.
+Rload vout 0 {1.2/iload}
 * SINK SPREAD: the step sink's budget is 2 mA +- 25 %. dsink adds to the step (or, negative, takes
 * from it) while FIRE is high, rising with the sink's own 100 ns. It is a tester-side current at the
 * VOUT pin, outside the IP, and zero in every run but the spread rows.

@@ -45,10 +45,8 @@ Cfire fire 0 10f
 * LOAD
 Cout vout nesr {cout}
 Resr nesr 0 {esr}
-Iload vout 0 {iload}
-Dload 0 vout dload
-* the load's body diode as in the top bench, junction capacitance and no series resistance
-.model dload d(is=1e-15 cjo=10p)
+* the load's 0.1 mA as a resistor, as in the top bench: it never pulls VOUT below ground
+Rload vout 0 {1.2/iload}
 
 xcore vin 0 vout vref ibias en tm fire hi lo fb fb rstn ldo_core
 

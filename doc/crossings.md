@@ -183,11 +183,11 @@ EN low (no effect once TM is high) and the top bench's load diode (below).
 
 The 1 uF part passes and the 40 nF part fails wherever the run finished, with the sequencer's
 count within 1 of the transient's. The 40 nF runs at tt and sf_cold stopped with "timestep too
-small, trouble with dload" during the ring. The load's diode had 100 ohm in series, as in the DC
-benches; without it, and with a junction capacitance of 10 pF, the tt run finished by hand (fail,
-29 exits), as did runs with reltol 1e-4 or a 10 ns step limit, while a run with trtol 1 stopped at
-the same moment. The top bench now has that diode (doc/failures.md), and with it both runs
-finished, rerun through the scratch configuration (the two entries after the semicolons above).
+small, trouble with dload" during the ring. The load's diode then had 100 ohm in series; without
+it, and with a junction capacitance of 10 pF, both finished (the entries after the semicolons
+above), but an 80 nF run of the capacitor sweep then stopped the same way. The top bench's load is
+now a resistor and has no diode (doc/failures.md); with it the 40 nF run at tt finished (fail, 31
+exits, the transient's count 31). The other crossings were not rerun with the resistor.
 
 ## Thin-oxide stress
 

@@ -273,19 +273,20 @@ wiring on VE.
   to the reference input. Routed on the right, VE carries 33 fF and d 29 fF, with no coupling to
   the reference input (extraction by `signoff extract`).
 
-## Top bench stopped in the 40 nF part's ring
+## Top bench stopped in the ring of small capacitors
 
-Two top runs of the 40 nF part (tt, and sf at −20 C and 1.6 V, both on the schematic) stopped with
-"timestep too small, trouble with dload" about 25 us into the count, with VOUT at 1.196 V and
-nothing else moving. The tt run stopped at the same moment with trtol 1 and after a 10 pF junction
-capacitance was given to the diode.
+Top runs of small capacitors stopped with "timestep too small, trouble with dload" some 25 us into
+the count, with VOUT at 1.196 V and nothing else moving: the 40 nF part at tt and at sf, −20 C,
+1.6 V (schematic), and 80 nF at tt in the capacitor sweep (extracted amplifier).
 
-- Cause: numerical, at the node between the load diode's 100 ohm series resistance and its
-  junction. That resistance came from the DC benches, where it tamed the diode's current during the
-  supply ramp of the operating point; the top bench starts from EN low and needs none.
-- Fix: the top and stress benches' load diode has no series resistance and 10 pF of junction
-  capacitance. Both runs then finished (fail, 29 and 31 exits). The same run also finished with
-  reltol 1e-4 or a 10 ns step limit, which were not kept because they slow every top run.
+- Cause: numerical, at the load's diode, which kept the tester's 0.1 mA current source from pulling
+  VOUT below ground while the core is off. With 100 ohm in series (as in the DC benches) the tt
+  run stopped with or without a 10 pF junction capacitance, and with trtol 1; without the series
+  resistance the 80 nF run stopped instead.
+- Fix: the tester's 0.1 mA is a resistor at the regulated level (12 kohm) in the top and stress
+  benches, which never pulls VOUT below ground, so no diode is needed. The three runs then
+  finished (40 nF at tt: fail, 31 exits; 80 nF: fail, 11; 100 nF: fail, 8; the 1 uF part: pass, 0).
+  reltol 1e-4 or a 10 ns step limit also let the 40 nF run finish, but slow every top run.
 
 ## Sink's source switch over-stressed with EN low
 
