@@ -167,14 +167,14 @@ EN low (no effect once TM is high) and the top bench's load diode (below).
 
 | corner | 1 uF: VOUT (V), start-up (us), step (mA), verdict, count | 40 nF: verdict, count, transient's count |
 |---|---|---|
-| tt | 1.2045, 93.1, 1.98, pass, 0 | stopped at 272 us; with the present deck fail, 29, 30 |
+| tt | 1.2045, 93.1, 1.98, pass, 0 | stopped at 272 us; diode without series resistance: fail, 29, 30 |
 | ss_cold | 1.2034, 104.3, 1.84, pass, 1 | fail, 27, 28 |
 | ff_hot | 1.2064, 84.5, 2.15, pass, 0 | fail, 31, 31 |
 | ss_cold_hv | 1.2035, 92.4, 1.86, pass, 1 | fail, 31, 31 |
 | ff_hot_lv | 1.2064, 90.4, 2.13, pass, 0 | fail, 26, 27 |
 | ss_hot_lv | 1.2067, 106.3, 2.09, pass, 0 | fail, 17, 17 |
 | ff_cold_hv | 1.2032, 83.1, 1.90, pass, 1 | fail, 31, 31 |
-| sf_cold | 1.2032, 96.4, 1.86, pass, 1 | stopped at 250 us; with the present deck fail, 31, 31 |
+| sf_cold | 1.2032, 96.4, 1.86, pass, 1 | stopped at 250 us; diode without series resistance: fail, 31, 31 |
 | sf_hot | 1.2064, 91.3, 2.12, pass, 0 | fail, 25, 25 |
 | fs_cold | 1.2034, 96.7, 1.87, pass, 0 | fail, 30, 31 |
 | fs_hot | 1.2068, 87.4, 2.13, pass, 0 | fail, 21, 21 |
