@@ -24,6 +24,10 @@ Dload 0 vout dload
 * tighter than the default reltol of 1e-3, and 1 pA/V from every node: with the defaults a few
 * mismatch samples stopped with "timestep too small" in the operating point or the DC sweep
 .option reltol=1e-4 rshunt=1e12
+* VOUT starts at its regulated level: at ss, -20 C and 1.6 V, sample 14 of the extracted amplifier
+* left gmin, source stepping and the transient operating point without a solution when VOUT started
+* at zero, held by the load current against the load diode
+.nodeset v(vout)=1.2
 .control
 set num_threads=1
 optran 1 1 1 0.2u 1m 0

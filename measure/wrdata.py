@@ -33,9 +33,14 @@ def read_columns(path, vectors, complex_values=False):
     if len(rows) < 2:
         raise MeasureError(f"{path} holds fewer than two rows")
 
-    scale = [row[0] for row in rows]
     if any(row[width * index] != row[0] for row in rows for index in range(vectors)):
         raise MeasureError(f"{path}: the vectors do not share one scale")
+    # A transient may write one time point twice, at a breakpoint (seen in the top bench, with the
+    # sequencer's breakpoints): the later row, the point as accepted, stands for both.
+    rows = [row for row, after in zip(rows, rows[1:] + [None]) if after is None or after[0] != row[0]]
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two points of its scale")
+    scale = [row[0] for row in rows]
     steps = [later - earlier for earlier, later in zip(scale, scale[1:])]
     if not (all(step > 0 for step in steps) or all(step < 0 for step in steps)):
         raise MeasureError(f"{path}: the scale neither rises nor falls throughout")

@@ -220,11 +220,17 @@ def test_ring_counted_at_the_window_rows_edges(tmp_path, capsys):
 
 # FILES
 
-@pytest.mark.parametrize("text", ["", "\n\n", "1 2\n", "1.0 2.0\nx y\n", "1 2 3\n2 3 4\n", "1 nan\n2 3\n", "2 1\n1 1\n2 1\n"])
+@pytest.mark.parametrize("text", ["", "\n\n", "1 2\n", "1.0 2.0\nx y\n", "1 2 3\n2 3 4\n", "1 nan\n2 3\n", "2 1\n1 1\n2 1\n", "1 1\n1 2\n"])
 def test_garbled_or_empty_files_fail(tmp_path, text):
     (tmp_path / "bad.dat").write_text(text)
     with pytest.raises(MeasureError):
         read_columns(tmp_path / "bad.dat", 1)
+
+
+def test_a_repeated_time_point_counts_once(tmp_path):
+    (tmp_path / "repeated.dat").write_text("1 5\n2 6\n2 7\n3 8\n")
+    times, (values,) = read_columns(tmp_path / "repeated.dat", 1)
+    assert times == [1, 2, 3] and values == [5, 7, 8]
 
 
 def test_missing_file_fails(tmp_path):
