@@ -1,6 +1,7 @@
 """Generates doc/capacitor_sweep.csv and doc/capacitor_sweep.png: the test mode's verdict and count
 against the output capacitor, from the top bench at tt, with the loopgain bench's phase margin at
-0.1 and 2.1 mA beside it. Both benches run on the schematic through `signoff sim`.
+0.1 and 2.1 mA beside it. Both benches run through `signoff sim` on the schematic with the
+extracted error amplifier (build/gds/ea.gds), as the sign-off runs do.
 
     python3 doc/capacitor_sweep.py [CORES]      (make sweep-cap)
 
@@ -100,7 +101,7 @@ def main(cores):
         counts.plot(row["cout_nf"], row["sequencer_count"], "o", color=colour)
     counts.axhline(LIMIT, color="0.3", linestyle="--", linewidth=0.8)
     counts.set_ylabel("latched COUNT")
-    counts.set_title("Top bench at tt, schematic, ESR 0.15 ohm: green pass, red fail, x stopped", fontsize=9)
+    counts.set_title("Top bench at tt, schematic with the extracted amplifier, ESR 0.15 ohm: green pass, red fail, x stopped", fontsize=9)
     for load, style in zip(LOADS, ("o-", "s-")):
         name = f"pm_{load.replace('.', 'p')}a_deg"
         points = [(row["cout_nf"], row[name]) for row in rows if row[name] != ""]

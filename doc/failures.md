@@ -335,3 +335,22 @@ After the faster third stage the window bench stopped with "timestep too small" 
 exit at ss_cold.
 
 - Fix: `.option rshunt=1e12` in the bench, as the top bench has.
+
+## Accuracy bench without an operating point at one sample
+
+In the clean-clone sign-off run of a30845f, sample 14 of the accuracy bench at ss, −20 C and 1.6 V
+(schematic with the extracted amplifier) stopped: gmin stepping, source stepping and the transient
+operating point all failed, with "trouble with dload" in the DC sweep.
+
+- Cause: every solve started from VOUT at zero, where the 0.1 mA load holds VOUT against its diode
+  and the pass device and the adaptive copy start far from their regulating point.
+- Fix: `.nodeset v(vout)=1.2` in benches/accuracy.sp. The same deck, rerun by hand, then gave
+  1.2058, 1.2003 and 1.1956 V at 0.1, 1 and 5 mA.
+
+## Ring count stopped at a repeated time point
+
+The same run's top bench at ss_cold with the out-of-window capacitor and the sink 0.5 mA low
+finished, but measure.ringcount refused top.dat: ngspice had written the point at 322.002 us twice.
+
+- Fix: measure/wrdata.py reads a repeated point once, keeping the later row; a scale that turns back
+  still fails (tests/test_measure.py). The refused file then counted 31 exits, as the sequencer did.
