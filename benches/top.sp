@@ -62,9 +62,16 @@ abridge_in [rstn limit3 limit2 limit1 limit0 lo hi tm clk] [d_rstn d_limit3 d_li
 abridge_supply [vout] [d_supply] supply_in
 .model supply_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=0.2n fall_delay=0.2n
 asequencer [d_supply d_rstn d_limit3 d_limit2 d_limit1 d_limit0 d_lo d_hi d_tm d_clk] [d_count4 d_count3 d_count2 d_count1 d_count0 d_pass d_done d_fire] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/sequencer.vvp"]
+* The logic's outputs appear 25 ns after the edge that makes them: longer than the transient's
+* longest step (20 ns), so d_cosim hands every output on with its delay and never cuts a step back
+* to an output already in the past. With the 1 ns default, the cut made Icarus run ahead of ngspice
+* (tt, 100 pF: "time reversal").
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/sequencer.vvp"] delay=25n
 abridge_out [d_fire d_done d_pass d_count0 d_count1 d_count2 d_count3 d_count4] [fire done pass count0 count1 count2 count3 count4] logic_out
-.model logic_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=0.3n t_fall=0.3n
+* outputs ramp in 2 ns, as the tester's clock does: with 0.3 ns ramps ngspice stopped with "timestep
+* too small" at the end of a clock edge (tt, 1.2 uF, 300 mohm, at 280 and 287 us; at 214 us with
+* reltol 1e-4). The step sink's own edges are 50 to 200 ns, and COUNT, PASS and DONE are read at the end.
+.model logic_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=2n t_fall=2n
 Cfire fire 0 10f
 
 * 1 pA/V from every node: with EN low, ss and -20 C, the devices between VOUT (held below ground

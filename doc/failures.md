@@ -354,3 +354,20 @@ finished, but measure.ringcount refused top.dat: ngspice had written the point a
 
 - Fix: measure/wrdata.py reads a repeated point once, keeping the later row; a scale that turns back
   still fails (tests/test_measure.py). The refused file then counted 31 exits, as the sequencer did.
+
+## Top bench stopped at a clock edge, and Icarus ran ahead of ngspice
+
+In the same run, the top bench at tt with 1.2 uF and 300 mohm stopped with "timestep too small" at
+286.702 us, the end of a rise of the tester's clock, naming the node of the logic's FIRE output; the
+run with 100 pF finished but printed "time reversal in Icarus Shim VPI" three to six times.
+
+- Cause: the second is d_cosim's own remedy for an output that Icarus made inside a step longer than
+  its 1 ns delay: it cuts the step back to that output, and the cut ended up short of the time that
+  Icarus had already reached. The first came with the logic's 0.3 ns output ramps at the clock's
+  breakpoints: with d_cosim's delay at 25 ns alone it stopped again at 280.002 us, and with reltol
+  1e-4 at 213.852 us, each the end of a clock edge.
+- Fix: in benches/top.sp the logic's outputs come 25 ns after their edge, longer than the 20 ns
+  longest step, so no step is cut; and they ramp in 2 ns, as the clock does. By hand (extracted
+  amplifier, tt): 1.2 uF and 300 mohm then finished with a pass and a count of 0; 100 pF with no
+  message; the 40 nF part counted 31 and the ss_cold run with the sink 0.5 mA high counted 2, as in
+  the sign-off run before.
