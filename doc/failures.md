@@ -367,7 +367,8 @@ run with 100 pF finished but printed "time reversal in Icarus Shim VPI" three to
   breakpoints: with d_cosim's delay at 25 ns alone it stopped again at 280.002 us, and with reltol
   1e-4 at 213.852 us, each the end of a clock edge.
 - Fix: in benches/top.sp the logic's outputs come 25 ns after their edge, longer than the 20 ns
-  longest step, so no step is cut; and they ramp in 2 ns, as the clock does. By hand (extracted
-  amplifier, tt): 1.2 uF and 300 mohm then finished with a pass and a count of 0; 100 pF with no
-  message; the 40 nF part counted 31 and the ss_cold run with the sink 0.5 mA high counted 2, as in
-  the sign-off run before.
+  longest step, so no step is cut; and they ramp in 2 ns, as the clock does. By hand (`signoff
+  sim`, extracted amplifier): with both, tt with 1.2 uF and 300 mohm finished with a pass and a
+  count of 0. With the 25 ns delay and the old ramps, tt with 100 pF finished with no message and
+  no DONE, the 40 nF part at tt counted 31 and ss_cold with 0.8 uF and the sink 0.5 mA high
+  counted 2, as in the sign-off run before. The clean-clone run that follows ran every corner.
