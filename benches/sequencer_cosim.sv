@@ -1,17 +1,26 @@
 // One input and one output vector around the sequencer, for ngspice's d_cosim.
 `timescale 1ns / 1ps
 module sequencer_cosim (
-    input  logic [9:0] inputs,   // clk, tm, hi, lo, limit[3:0], vout_ok, supply from bit 0 up
+    input  logic [8:0] inputs,   // tm, hi, lo, limit[3:0], vout_ok, supply from bit 0 up
     output logic [7:0] outputs   // fire, done, pass, count[4:0] from bit 0 up
 );
 
+  // THE TESTER'S 10 MHZ CLOCK (bench model)
+  // CLK is a pin of the logic alone, so the bench makes it here rather than in ngspice: an analog
+  // clock through a bridge put two breakpoints and two events into every 100 ns of the transient,
+  // and ngspice stopped with "timestep too small" at the end of a clock edge. The clock runs from
+  // time 0; the sequencer is held in reset until TM rises, which the tester does at least 1 us
+  // after starting its clock.
+  logic clk = 1'b0;
+  always #50 clk = !clk;
+
   sequencer dut (
-      .clk    (inputs[0]),
-      .tm     (inputs[1]),
-      .hi     (inputs[2]),
-      .lo     (inputs[3]),
-      .limit  (inputs[7:4]),
-      .vout_ok(inputs[8]),
+      .clk    (clk),
+      .tm     (inputs[0]),
+      .hi     (inputs[1]),
+      .lo     (inputs[2]),
+      .limit  (inputs[6:3]),
+      .vout_ok(inputs[7]),
       .fire   (outputs[0]),
       .done   (outputs[1]),
       .pass   (outputs[2]),
@@ -25,7 +34,7 @@ module sequencer_cosim (
   // asynchronous reset is asserted comes up reset, as a real one does (Verilog alone would wait for
   // the next edge of the reset or the clock); the others keep the corrupt state. Nothing of this is
   // in the product; it lets the top bench show what the VOUT monitor guards against.
-  wire supply = inputs[9];
+  wire supply = inputs[8];
 
   always @(supply or dut.run or dut.reset_n) begin
     if (supply === 1'b0) begin

@@ -18,12 +18,11 @@ Ibias 0 ibias 1u
 Ven en_source 0 pwl 0 0 {ten} 0 {ten+100n} {vdd}
 Ren en_source en 1k
 
-* TESTER: 1.2 V LOGIC THROUGH 50 OHM; TM rises once the start-up limit (200 us after EN) has passed
+* TESTER: 1.2 V LOGIC THROUGH 50 OHM; TM rises once the start-up limit (200 us after EN) has passed.
+* The tester's 10 MHz clock is made in the sequencer's bench wrapper (benches/sequencer_cosim.sv):
+* CLK is a pin of the logic alone, and nothing clocked runs while TM is low.
 Vtm tm_source 0 pwl 0 0 {ttm} 0 {ttm+5n} 1.2
 Rtm tm_source tm 50
-* the tester starts the clock 1 us before TM: nothing clocked runs while TM is low
-Vclk clk_source 0 pulse 0 1.2 {ttm-1u} 2n 2n 48n 100n
-Rclk clk_source clk 50
 * LIMIT = 5, from the spread runs: in-window parts count at most 2, the 40 nF part at least 25
 Vlimit limit_source 0 1.2
 Rl0 limit_source limit0 50
@@ -31,7 +30,6 @@ Rl1 0 limit1 50
 Rl2 limit_source limit2 50
 Rl3 0 limit3 50
 Ctm tm 0 20f
-Cclk clk 0 20f
 
 * LOAD: THE CAPACITOR UNDER TEST AND THE TESTER'S 0.1 MA
 Cout vout nesr {cx}
@@ -52,25 +50,25 @@ Gsp vout 0 fsp 0 {dsink/1.2}
 xcore vin 0 vout vref ibias en tm fire hi lo fb fb rstn ldo_core
 
 * SEQUENCER IN ICARUS
-* d_cosim takes a vector's bits from the highest down, so the lists run from bit 9 to bit 0.
+* d_cosim takes a vector's bits from the highest down, so the lists run from bit 8 to bit 0.
 Chi hi 0 5f
 Clo lo 0 5f
 Crstn rstn 0 5f
-abridge_in [rstn limit3 limit2 limit1 limit0 lo hi tm clk] [d_rstn d_limit3 d_limit2 d_limit1 d_limit0 d_lo d_hi d_tm d_clk] logic_in
+abridge_in [rstn limit3 limit2 limit1 limit0 lo hi tm] [d_rstn d_limit3 d_limit2 d_limit1 d_limit0 d_lo d_hi d_tm] logic_in
 .model logic_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=0.2n fall_delay=0.2n
 * the logic's own supply: below 0.5 V its flops lose their state (bench model, benches/sequencer_cosim.sv)
 abridge_supply [vout] [d_supply] supply_in
 .model supply_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=0.2n fall_delay=0.2n
-asequencer [d_supply d_rstn d_limit3 d_limit2 d_limit1 d_limit0 d_lo d_hi d_tm d_clk] [d_count4 d_count3 d_count2 d_count1 d_count0 d_pass d_done d_fire] sequencer
+asequencer [d_supply d_rstn d_limit3 d_limit2 d_limit1 d_limit0 d_lo d_hi d_tm] [d_count4 d_count3 d_count2 d_count1 d_count0 d_pass d_done d_fire] sequencer
 * The logic's outputs appear 25 ns after the edge that makes them: longer than the transient's
 * longest step (20 ns), so d_cosim hands every output on with its delay and never cuts a step back
 * to an output already in the past. With the 1 ns default, the cut made Icarus run ahead of ngspice
 * (tt, 100 pF: "time reversal").
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/sequencer.vvp"] delay=25n
 abridge_out [d_fire d_done d_pass d_count0 d_count1 d_count2 d_count3 d_count4] [fire done pass count0 count1 count2 count3 count4] logic_out
-* outputs ramp in 2 ns, as the tester's clock does: with 0.3 ns ramps ngspice stopped with "timestep
-* too small" at the end of a clock edge (tt, 1.2 uF, 300 mohm, at 280 and 287 us; at 214 us with
-* reltol 1e-4). The step sink's own edges are 50 to 200 ns, and COUNT, PASS and DONE are read at the end.
+* outputs ramp in 2 ns: with 0.3 ns ramps the 40 nF run at tt stopped with "timestep too small" at
+* 251.325 us, 25 ns after a clock edge, as a COUNT bit changed. The step sink's own edges are 50 to
+* 200 ns, and COUNT, PASS and DONE are read at the end.
 .model logic_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=2n t_fall=2n
 Cfire fire 0 10f
 

@@ -355,20 +355,25 @@ finished, but measure.ringcount refused top.dat: ngspice had written the point a
 - Fix: measure/wrdata.py reads a repeated point once, keeping the later row; a scale that turns back
   still fails (tests/test_measure.py). The refused file then counted 31 exits, as the sequencer did.
 
-## Top bench stopped at a clock edge, and Icarus ran ahead of ngspice
+## Top bench stopped at clock edges and output ramps, and Icarus ran ahead of ngspice
 
-In the same run, the top bench at tt with 1.2 uF and 300 mohm stopped with "timestep too small" at
-286.702 us, the end of a rise of the tester's clock, naming the node of the logic's FIRE output; the
-run with 100 pF finished but printed "time reversal in Icarus Shim VPI" three to six times.
+In the clean-clone run of a30845f, the top bench at tt with 1.2 uF and 300 mohm stopped with
+"timestep too small" at 286.702 us, the end of a rise of the tester's clock; the run with 100 pF
+finished but printed "time reversal in Icarus Shim VPI" three to six times.
 
-- Cause: the second is d_cosim's own remedy for an output that Icarus made inside a step longer than
-  its 1 ns delay: it cuts the step back to that output, and the cut ended up short of the time that
-  Icarus had already reached. The first came with the logic's 0.3 ns output ramps at the clock's
-  breakpoints: with d_cosim's delay at 25 ns alone it stopped again at 280.002 us, and with reltol
-  1e-4 at 213.852 us, each the end of a clock edge.
-- Fix: in benches/top.sp the logic's outputs come 25 ns after their edge, longer than the 20 ns
-  longest step, so no step is cut; and they ramp in 2 ns, as the clock does. By hand (`signoff
-  sim`, extracted amplifier): with both, tt with 1.2 uF and 300 mohm finished with a pass and a
-  count of 0. With the 25 ns delay and the old ramps, tt with 100 pF finished with no message and
-  no DONE, the 40 nF part at tt counted 31 and ss_cold with 0.8 uF and the sink 0.5 mA high
-  counted 2, as in the sign-off run before. The clean-clone run that follows ran every corner.
+- First attempt: d_cosim's delay from its 1 ns default to 25 ns, longer than the 20 ns longest step,
+  so that d_cosim never cuts a step back to an output that Icarus made inside it (the cut had ended
+  short of the time Icarus had reached: the time reversals); and the logic's output ramps from 0.3
+  to 2 ns. By hand, tt with 100 pF then printed no reversal. The clean-clone run of 5dafc32 still
+  stopped twice, in the spread runs with 300 mohm and the sink 0.5 mA high (tt at 266.502 us, ss_cold
+  at 246.502 us), each at the end of a clock rise again.
+- Cause: the clock came from an ngspice pulse through an analog-to-digital bridge, with two
+  breakpoints and two events in every 100 ns; a time point that landed a fraction of a picosecond
+  short of an edge's end was followed by steps of 1e-17 s until ngspice gave up.
+- Fix: CLK is a pin of the logic alone, so the bench's Verilog wrapper (benches/sequencer_cosim.sv)
+  makes the tester's 10 MHz clock; d_cosim keeps its 25 ns delay and the outputs their 2 ns ramps.
+  With the clock in Verilog and 0.3 ns ramps, the 40 nF run at tt stopped at 251.325 us, as a COUNT
+  bit ramped 25 ns after a clock edge; with 2 ns ramps, a 10 ns longest step or reltol 1e-4 it
+  finished, counting 31. By hand (`signoff sim`, extracted amplifier), with the clock in Verilog and
+  the 25 ns delay: tt with 1.2 uF and 300 mohm with the sink 0.5 mA high and without, and ss_cold
+  with 0.8 uF, 300 mohm and the sink 0.5 mA high, finished with a pass and counts of 0, 0 and 1.
