@@ -1,8 +1,8 @@
 # Crossings
 
 The sign-off corners are tt, ss_cold (ss, 1.6 V, −20 C, wcs passives) and ff_hot (ff, 1.8 V,
-110 C, bcs passives). The specification's ranges also allow crossings of them, so we ran each
-block's shortest bench once more, outside CI, at ten crossing corners. Every run here is on the
+110 C, bcs passives). The specification's ranges also allow crossings of them, so each
+block's shortest bench ran once more, outside CI, at ten crossing corners. Every run here is on the
 schematic (the amplifier's schematic too, not its extracted layout), without mismatch, and was run
 on 2026-12-25 from a scratch configuration that lists the same cells and benches as
 signoff/ldo.toml and the corners below. That configuration is not committed.

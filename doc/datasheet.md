@@ -5,8 +5,10 @@ It delivers 0.1 to 5 mA from a 1.6 to 1.8 V supply with no trim, and it carries 
 mode that lets a production tester find a wrong or missing output capacitor without a Bode
 measurement.
 
-Every figure below is from the schematic in ngspice with the kit's models. Each names its bench and
-corner. No figure is from a drawn or extracted layout yet, and the Verilog-A model is not built yet.
+Every figure below is from ngspice with the kit's models, on the schematic of every leaf with the
+error amplifier's extracted layout (capacitance only) in its place wherever a bench includes it.
+Each names its bench and corner. The other leaves are not drawn yet, and the Verilog-A model is not
+built yet.
 
 ## Pins
 
@@ -32,11 +34,13 @@ low it draws 9.7 uA at tt (iq bench).
 
 VOUT needs an off-chip ceramic capacitor of 0.8 to 1.2 uF (1 uF ±20 %) with an ESR of 10 to
 300 mohm. Stability does not rest on the ESR zero. Over this window the loopgain bench gives a phase
-margin of 64.7 to 108.6 degrees at 0.1, 1 and 5 mA at tt, ss_cold and ff_hot.
+margin of 64.5 to 108.9 degrees at 0.1, 1 and 5 mA at tt, ss_cold and ff_hot (the CI run named in
+the README), and 56.2 degrees or more at the ten crossings of process, supply and temperature
+(doc/crossings.md).
 
 A part well outside the window rings or oscillates. The project's out-of-window part is 40 nF with
 0.15 ohm ESR (a wrong part of about one twenty-fifth of the value). Its phase margin in the same
-bench is 5.6 to 12.4 degrees at 0.1 and 2.1 mA, and the test mode must reject it.
+bench is 3.1 to 10.8 degrees at 0.1 and 2.1 mA, and the test mode must reject it.
 
 ## Tester procedure
 

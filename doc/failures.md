@@ -90,7 +90,7 @@ In the whole run the top bench's ff_hot run of the out-of-window part stopped wi
 small" 27 us into the count.
 
 - Cause: not pinned down. The same deck passed with a 10 ns step limit, with reltol = 1e-4, or with
-  the load's diode that the other benches have, so we take it as a numerical stall in the large
+  the load's diode that the other benches have, so it is taken as a numerical stall in the large
   oscillation. The bench's load also let VOUT sit at -0.34 V before EN, which no real load does.
 - Fix: the top bench now has the load's diode with 100 ohm in series, as the other benches do. The
   ff_hot run then completes and counts 28 exits.
