@@ -74,8 +74,9 @@ Cfire fire 0 10f
 
 * 1 pA/V from every node: with EN low, ss and -20 C, the devices between VOUT (held below ground
 * by the load's current) and the off nodes of the sink and the VOUT monitor left gmin and source
-* stepping without an operating point
-.option rshunt=1e12
+* stepping without an operating point. reltol 1e-4, tighter than the default 1e-3: with the default,
+* the capacitor sweep's runs with 60 and 200 nF at tt stopped with "timestep too small" in the ring
+.option rshunt=1e12 reltol=1e-4
 
 .control
 set num_threads=1

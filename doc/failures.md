@@ -377,3 +377,13 @@ finished but printed "time reversal in Icarus Shim VPI" three to six times.
   finished, counting 31. By hand (`signoff sim`, extracted amplifier), with the clock in Verilog and
   the 25 ns delay: tt with 1.2 uF and 300 mohm with the sink 0.5 mA high and without, and ss_cold
   with 0.8 uF, 300 mohm and the sink 0.5 mA high, finished with a pass and counts of 0, 0 and 1.
+
+## Capacitor sweep: two runs stopped in the ring
+
+With the clock in Verilog, the clean-clone run of 8d7f0ca finished every top-bench run, but
+`make sweep-cap` on the same commit stopped twice with "timestep too small" (tt, 0.15 ohm: 60 nF at
+263.9 us and 200 nF at 445.6 us), the other eleven capacitors finishing.
+
+- Fix: reltol 1e-4 in benches/top.sp, as the start-up and accuracy benches have. By hand, both runs
+  then finished, 60 nF counting 12 and 200 nF 4, in 122 and 94 s; a 10 ns longest step, with or
+  without reltol 1e-4, gave the same counts in 164 to 198 s.
