@@ -101,7 +101,8 @@ def main(cores):
         counts.plot(row["cout_nf"], row["sequencer_count"], "o", color=colour)
     counts.axhline(LIMIT, color="0.3", linestyle="--", linewidth=0.8)
     counts.set_ylabel("latched COUNT")
-    counts.set_title("Top bench at tt, schematic with the extracted amplifier, ESR 0.15 ohm: green pass, red fail, x stopped", fontsize=9)
+    counts.set_title("Top bench at tt, schematic with the extracted amplifier, ESR 0.15 ohm\n"
+                     "green pass, red fail, x stopped; dashed: LIMIT", fontsize=9)
     for load, style in zip(LOADS, ("o-", "s-")):
         name = f"pm_{load.replace('.', 'p')}a_deg"
         points = [(row["cout_nf"], row[name]) for row in rows if row[name] != ""]

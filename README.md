@@ -60,48 +60,77 @@ core simulates its extracted netlist.
 
 ## Results
 
-Every figure is from the schematic in ngspice with the kit's models, from `bash .ci/run` on a
-clean clone of commit 87d4e0e (2026-12-25, 8 cores, 23 minutes), whose `signoff run
-signoff/ldo.toml` ended SIGNOFF OPEN. Each is the worst over the row's conditions at the corners
-named. No layout is drawn yet and the model is not built yet, so no figure comes from an extracted
-layout or from the model.
+Every figure is from ngspice with the kit's models, from `bash .ci/run` on a clean clone of commit
+2f1dbaf (2026-12-25, 8 cores, 32 minutes), whose `signoff run signoff/ldo.toml` ended SIGNOFF
+OPEN and `signoff run signoff/ea.toml` SIGNOFF PASS. Each is the worst over the row's conditions at
+tt, ss_cold (ss, 1.6 V, −20 C) and ff_hot (ff, 1.8 V, 110 C), some rows also at 110 C and 1.6 V,
+−20 C and 1.8 V. Where a bench includes the error amplifier (every row marked "ext."), it
+simulates the amplifier's extracted layout (capacitance only) with the schematic of every other
+leaf; the window, step-sink and monitor benches are the schematics of their leaves alone. No other
+leaf is drawn, and the model is not built, so no figure comes from either.
 
 | row | specification | worst figure | where |
 |---|---|---|---|
-| offset_sigma | ≤ 2.5 mV (stretch ≤ 1.5 mV) | 0.66 mV sigma, 30 samples | tt |
-| vout_low | ≥ 1.176 V, mean − 3σ | 1.1887 V | ss_cold, 110 C, 1.6 V |
-| vout_high | ≤ 1.224 V, mean + 3σ | 1.2107 V | ss_cold, 110 C, 1.6 V |
-| phase_margin | ≥ 45 degrees | 64.7 degrees | ss_cold, 0.8 uF, 10 mohm, 5 mA |
-| gain_above_esr_zero | ≤ 0 dB | −8.1 dB | ss_cold, 1.2 uF, 300 mohm, 5 mA |
-| bad_cap_phase_margin | ≤ 25 degrees | 12.4 degrees | ss_cold, 40 nF, 2.1 mA |
-| dropout | ≤ 300 mV | 222.7 mV | ss_cold, 5 mA |
-| undershoot | ≤ 60 mV | 20.3 mV | ff_hot, 0.8 uF, 10 mohm |
-| quiescent_current | ≤ 80 uA | 9.7 uA | tt |
-| psrr_stretch | ≥ 40 dB (stretch) | 37.0 dB (tt, ff_hot), missed; no operating point at ss_cold | 5 mA |
-| window_upper_edge | 7 to 13 mV, mean ± 3σ | 8.08 to 12.42 mV | all corners |
-| window_lower_edge | −13 to −7 mV, mean ± 3σ | −12.56 to −7.23 mV | all corners |
-| regulation_typical | 1.176 to 1.224 V | 1.2045 V | tt |
-| regulation | 1.176 to 1.224 V | 1.2034 to 1.2065 V | all corners |
-| startup_time | ≤ 200 us | 123.1 us | ss_cold, 1.2 uF |
-| startup_peak | ≤ 1.32 V | 1.2065 V | ff_hot, 0.8 uF |
-| testmode_passes, testmode_count | pass, count error ≤ 1 | pass, count 0 or 1, error 0 | all corners |
-| testmode_fails_bad_cap, testmode_count_bad_cap | fail, count error ≤ 1 | fail, count 29 (tt), 27 (ss_cold), 31 (ff_hot), error ≤ 1 | all corners |
+| offset_sigma (ext.) | ≤ 2.5 mV (stretch ≤ 1.5 mV) | 0.712 mV sigma, 30 samples | tt |
+| ea_offset_sigma (signoff/ea.toml) | ≤ 2.5 mV | 0.788 mV sigma, 30 samples | tt, the drawn cell's own bench |
+| vout_low (ext.) | ≥ 1.176 V, mean − 3σ | 1.1882 V | ss_cold at 110 C, 1.6 V, 20 samples |
+| vout_high (ext.) | ≤ 1.224 V, mean + 3σ | 1.2121 V | ss_cold at 110 C, 1.6 V, 20 samples |
+| phase_margin (ext.) | ≥ 45 degrees | 64.5 degrees | ss_cold, 0.8 uF, 10 mohm, 5 mA |
+| gain_above_esr_zero (ext.) | ≤ 0 dB | −8.1 dB | ss_cold, 1.2 uF, 300 mohm, 5 mA |
+| bad_cap_phase_margin (ext.) | ≤ 25 degrees | 10.8 degrees | ss_cold, 40 nF, 2.1 mA |
+| dropout (ext.) | ≤ 300 mV | 222.6 mV | ss_cold, 5 mA |
+| undershoot (ext.) | ≤ 60 mV | 21.3 mV | ff_hot, 0.8 uF, 10 mohm |
+| quiescent_current (ext.) | ≤ 80 uA | 9.66 uA | tt |
+| psrr_stretch (ext.) | ≥ 40 dB (stretch) | 36.9 dB, missed | ss_cold, 5 mA |
+| window_upper_edge | 7 to 13 mV, mean ± 3σ | 8.37 to 11.46 mV | ff_hot, 20 samples |
+| window_lower_edge | −13 to −7 mV, mean ± 3σ | −11.46 to −8.59 mV | ff_hot, 20 samples |
+| regulation_typical (ext.) | 1.176 to 1.224 V | 1.2045 V | tt |
+| regulation (ext.) | 1.176 to 1.224 V | 1.2034 to 1.2065 V | all corners |
+| startup_time (ext.) | ≤ 200 us | 87.6 us | ss_cold, 1.2 uF, 10 mohm |
+| startup_peak (ext.) | ≤ 1.32 V | 1.2065 V | ff_hot, 0.8 uF |
+| testmode_passes, testmode_count (ext.) | pass, count error ≤ 1 | pass, count 0 or 1, error 0 | all corners, 0.8 and 1.2 uF, 10 and 300 mohm |
+| testmode_fails_bad_cap, testmode_count_bad_cap (ext.) | fail, count error ≤ 1 | fail, count 31, error 0 | all corners, 40 nF |
 | sequencer_bench, sequencer_reset | 0 | 0 | Icarus |
 
 The project's own rows, in signoff/ldo.toml:
 
 | row | bound | worst figure | where |
 |---|---|---|---|
-| sink_current | 1.5 to 2.5 mA | 1.87 to 2.13 mA | step_sink bench, all corners |
-| sink_rise, sink_fall | 50 to 200 ns | 60.7 to 77.2 ns, 72.0 to 80.2 ns | step_sink bench, all corners |
-| step_in_circuit | 1.5 to 2.5 mA | 1.84 to 2.14 mA | top bench, all corners |
-| spread_good_count | ≤ LIMIT − 2 = 3 exits at 7 mV edges, 2.5 mA | 2 | tt and ss_cold, 0.8 uF, 10 mohm |
-| spread_bad_count | ≥ LIMIT + 2 = 7 exits at 13 mV edges, 1.5 mA | 25 | ff_hot, 40 nF |
-| no_capacitor_never_passes | no latched pass with 100 pF | no DONE, no pass | tt, ss_cold |
+| sink_current | 1.5 to 2.5 mA | 1.80 to 2.10 mA | step_sink bench, all corners |
+| sink_rise, sink_fall | 50 to 200 ns | 62.3 to 78.3 ns, 71.5 to 79.4 ns | step_sink bench, all corners |
+| step_in_circuit (ext.) | 1.5 to 2.5 mA | 1.84 to 2.14 mA | top bench, all corners |
+| startup_loaded_time, startup_loaded_peak (ext.) | ≤ 200 us, ≤ 1.32 V | 99.7 us, 1.196 V | ss_cold, 240 ohm |
+| startup_loaded_cold_high_supply (ext.) | ≤ 200 us | 85.9 us | ss_cold at −20 C, 1.8 V, 240 ohm |
+| dropout_cold_high_supply (ext.) | ≤ 300 mV | 222.7 mV | ss_cold at 1.8 V, sweep from 2.0 V |
+| continuity_with_capacitor (ext.) | ≤ 1 mV in 20 us | 0.050 mV | tt, 0.8 uF |
+| continuity_without_capacitor (ext.) | ≥ 100 mV in 20 us | 157.7 mV | ff_hot, 100 pF |
+| thin_oxide_stress (ext.) | ≤ 1.65 V | 1.326 V | ss_cold, 1 uF, EN and TM toggled |
+| monitor_release, monitor_assert | 0.85 to 1.1 V | 0.959 to 0.960 V, 0.958 to 0.959 V | vout_mon bench, all corners |
+| no_capacitor_never_passes (ext.) | no latched pass with 100 pF | no DONE, no pass | all corners |
+| spread_good_count (ext.) | ≤ LIMIT − 2 = 3 exits at 7 mV edges, 2.5 mA | 2 | tt and ss_cold, 0.8 uF, 10 mohm |
+| spread_bad_count (ext.) | ≥ LIMIT + 2 = 7 exits at 13 mV edges, 1.5 mA | 27 | ff_hot, 40 nF |
 
-What is not met or not built is in signoff/pending, which CI prints: the model and its agreement
-row, the sequencer's flow and its slack rows, the amplifier's layout, two planted faults still to
-come, and the rows and studies listed there with their reasons.
+The drawn amplifier (signoff/ea.toml) also passes DRC and LVS (30 devices and 7 ports match), and
+the project's own reading of two kit rules (layout/rules.py), stricter than the kit's deck reads
+them: every part of an N+ area outside a well lies within 11.8 um of a contacted substrate tie
+(LU.b: 20 um), and no space beside a wide line on Metal1 to Metal5 or TopMetal2 is below the kit's
+wide-line spacing.
+
+What is not met or not built is in signoff/pending, which CI prints: the PSRR stretch row (36.9 dB
+against 40), the model and its agreement row, the sequencer's flow and its three rows, and the
+second planted fault, which moves a figure of the model.
+
+### Where CI's time goes
+
+32 minutes in all on 8 cores (1,963 s), of which the regulator's sign-off took 31.5 minutes
+(1,892 s); set-up, tests and the amplifier's own sign-off took the other 71 s. Its benches ran 454 ngspice runs, which took, summed
+over the cores: the top bench's 36 runs 6,850 s, of which the three with 100 pF, whose loop
+oscillates for the whole run, took 866 to 1,132 s each and set the end of the run, the runs with
+the 40 nF part 135 to 490 s and the others 81 to 92 s; the load-step bench 1,190 s; the window bench
+1,170 s; the 240 accuracy runs 820 s; loop gain 620 s; the rest under 300 s each. `make sweep-cap`
+ran beside it at the lowest priority. Before the tester's clock moved into the sequencer's Verilog
+wrapper, each top run took about 530 s and the clean-clone CI
+run of 5dafc32 took 55 minutes.
 
 ![VOUT and G in the top bench at tt](doc/top_tt.png)
 

@@ -60,11 +60,14 @@ bench is 3.1 to 10.8 degrees at 0.1 and 2.1 mA, and the test mode must reject it
    and COUNT[4:0], then lower TM, which clears the sequencer.
 6. A part whose DONE has not risen 300 us after TM rose has failed, whatever PASS shows.
 
-LIMIT is 5. In the top bench the in-window parts count 0 to 1 exits at tt, ss_cold and ff_hot
-with the nominal window. Counted on the same transients against edges of 7 mV and with the sink
-25 % high (2.5 mA), they count at most 2. The 40 nF part counts 27 to 31 with the nominal window,
-and at least 25 with 13 mV edges and the sink 25 % low (1.5 mA). These counts come from the top
-bench's schematic runs in the CI run named in the README.
+LIMIT is 5. In the top bench the in-window parts count 0 or 1 exit at tt, ss_cold and ff_hot with
+the nominal window. Counted on the same transients against edges of 7 mV and with the sink 25 %
+high (2.5 mA), they count at most 2. The 40 nF part counts 31, the counter's top, at all three
+corners with the nominal window, and at least 27 with 13 mV edges and the sink 25 % low (1.5 mA).
+These counts come from the top bench (schematic with the extracted amplifier) in the CI run named
+in the README. Over capacitors at tt with 0.15 ohm, the test mode fails 40 to 100 nF and passes
+150 nF and above (doc/capacitor_sweep.png): it finds a part some ten or more times too small, not a
+part just outside the 0.8 to 1.2 uF window.
 
 The logic is held in reset while VOUT is below 0.96 V (0.958 to 0.960 V at every corner and
 crossing, vout_mon bench), by a monitor supplied from VIN. If a part with no output capacitor is

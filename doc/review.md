@@ -20,7 +20,7 @@ README; other runs are named where they are given.
 | id | fix | run or test | printed |
 |---|---|---|---|
 | P1 | The circuit fault is planted on a leaf that stays a schematic: tests/faults/pass_width.patch types the pass device 750 um wide instead of 1500 um (cells/pass_stage.sch), rebuilt with `make netlists`, aimed at the dropout row | dropout bench at ss_cold on a copy with the patch applied, by hand; the fault's own run in CI | 321 mV against 300 by hand (extracted amplifier); CI's faults check: see the README |
-| P2 | Every core figure is labelled "schematic with the extracted amplifier" | the clean-clone CI run right after the amplifier's layout key went into signoff/ldo.toml | its time is in the README, with where the time goes |
+| P2 | Every core figure is labelled "schematic with the extracted amplifier" | the clean-clone CI runs after the amplifier's layout key went into signoff/ldo.toml | 2f1dbaf: 32 minutes, of which the top bench's three runs with 100 pF set the end (the README, "Where CI's time goes"); 5dafc32, with the tester's clock still an ngspice source: 55 minutes |
 | P4 | No test-mode duration bounds the stress of a missing capacitor, so the tester checks the capacitor before EN: 2 uA into VOUT with EN low, a rise under 10 mV in 20 us passes (doc/datasheet.md, step 1) | lv_stress bench with 100 pF at three corners (schematic, by hand); continuity bench and its rows continuity_with_capacitor and continuity_without_capacitor at every corner | 100 pF: 1.80 V (tt) and 2.07 V (ff_hot) across the comparator's second-stage tail XT2L, against 1.65 V, so the part must never be enabled without its capacitor; continuity: 0.03 to 0.05 mV with 0.8 and 1.2 uF, 158 to 165 mV with 100 pF (schematic, by hand, tt, ss_cold, ff_hot) |
 
 P3 and P5 concern the model, which is not built yet.
@@ -31,9 +31,22 @@ P3 and P5 concern the model, which is not built yet.
 |---|---|---|---|---|
 | Q1 | The window's edges were R × I with the current from IBIAS, so they followed rppd's sheet resistance: 9.08 to 11.40 mV nominal at the crossings, 0.23 mV of margin at ff_hot | The edge current is VREF over 23 rppd units matched to the offset resistors (cells/window_comp.sch, EDGE CURRENT), so the edge is a ratio, 10.1 mV | window bench, 20 samples at the three corners; every crossing without mismatch (doc/crossings.md) | nominal edges 9.83 to 10.02 mV at all 13 corners (schematic); rows: see the README |
 | Q2 | The loopgain bench lost its operating point at sf, −20 C, 1.6 V, 5 mA and at ss with bcs passives, 2.5 and 5 mA | Gmin stepping folds through the adaptive bias loop at 5 mA and cold, and its failure left NaN behind; VOUT's nodeset, and in the loopgain bench a 1 uF branch that AC does not see (doc/failures.md) | loopgain, PSRR and dropout benches at all 13 corners | 182 loopgain runs, 13 PSRR and 13 dropout runs converged (schematic) |
-| Q3 | The top bench stopped between the window and the 40 nF part | The load's diode in the top bench has a junction capacitance (10 pF); without it the tt run with the 40 nF part stopped too | `make sweep-cap`: the top bench at tt over 13 capacitors from 40 nF to 1.2 uF with 0.15 ohm, and the loopgain bench at 0.1 and 2.1 mA (doc/capacitor_sweep.csv, doc/capacitor_sweep.png) | see below |
+| Q3 | The top bench stopped between the window and the 40 nF part | The tester's 0.1 mA is a resistor, with no load diode; the tester's clock is made in the sequencer's Verilog wrapper, not by an ngspice source; the logic's outputs come 25 ns after their edge and ramp in 2 ns; reltol 1e-4 (benches/top.sp, doc/failures.md) | `make sweep-cap`: the top bench at tt over 13 capacitors from 40 nF to 1.2 uF with 0.15 ohm, and the loopgain bench at 0.1 and 2.1 mA (doc/capacitor_sweep.csv, doc/capacitor_sweep.png), on commit 2f1dbaf with the extracted amplifier | all 13 runs finish: 40, 60, 80 and 100 nF fail with counts of 31, 12, 11 and 8; 150 nF to 1.2 uF pass with 5 down to 0; see below |
 | Q4 | Stress and EN-low figures predated the present sink and monitor | Rerun; the sink's ISK line floated up with EN low at ff_hot and put 1.70 V across the sink's thin-oxide source switch XMsdsw: the bias block now holds ISK at VSS with TM or EN low (XMiskoff, cells/bias.sch). The no-capacitor run at ff_hot completes; the no-capacitor stress is P4 | lv_stress at the three corners; top with 100 pF at ff_hot; row no_capacitor_never_passes at every corner | 1.699 V before the fix, 1.258 V after (ff_hot, schematic); EN-low current 2.3 nA (tt), 1.8 nA (ss_cold), 69 nA (ff_hot); no capacitor at ff_hot: no DONE, no pass (extracted amplifier, by hand) |
 | Q5 | The step sink's bench fed ISK from an ideal 10 uA source | The bench instantiates the bias block, with EN and TM from the tester and the bias block's other outputs loaded by their next stages | step_sink bench at the three corners and the ten crossings | 1.80 to 2.10 mA, edges 56 to 92 ns (schematic, doc/crossings.md) |
 | Q6 | benches/blocks/startup_tb.sp was in no configuration | It is benches/startup.sp, start-up into a 240 ohm load, with rows startup_loaded_time and startup_loaded_peak, and a crossing row | startup bench at 13 corners | 55 to 107 us, peak at most 1.197 V (schematic) |
 | Q7 | Two documentation folders | docs/ moved into doc/ | — | — |
 | Q8 | The xschem views were typed out by a schematic writer | Every leaf drawn by hand in xschem, wired, with titled sections and each size's reason beside its device; the writer and the .cir copies removed | the netlist that xschem writes from each new schematic compared once with the one from the typed-out view | the same devices, models, sizes, connections and port order for all eight leaves (XCW1 moved from ea to the core, XMiskoff added to bias afterwards) |
+
+## The capacitor sweep (Q3)
+
+`make sweep-cap` on 2f1dbaf (tt, 0.15 ohm, schematic with the extracted amplifier, LIMIT 5) ran
+every capacitor to the end. The test mode fails 40 to 100 nF and passes 150 nF and above; at 150 nF
+the count equals LIMIT, so at tt the boundary lies between 100 and 150 nF, a tenth to a seventh of
+the nominal 1 uF. Parts from 150 to 680 nF lie outside the 0.8 to 1.2 uF window and still pass:
+their phase margin in the loopgain bench is 33 to 65 degrees at 0.1 mA and 47 to 84 degrees at
+2.1 mA, so the loop with them is stable, but the test mode does not tell them from an in-window
+part. It finds a wrong part of the 40 nF kind, about 25 times too small, with a margin of counts
+(31 against 5), not the window's edges. The sweep was run at tt only; the boundary at ss_cold and
+ff_hot is not known. In every finished run the sequencer's count and the transient's own count of
+window exits agree within one (60 nF: 12 and 13).
