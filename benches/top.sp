@@ -23,7 +23,7 @@ Ren en_source en 1k
 * CLK is a pin of the logic alone, and nothing clocked runs while TM is low.
 Vtm tm_source 0 pwl 0 0 {ttm} 0 {ttm+5n} 1.2
 Rtm tm_source tm 50
-* LIMIT = 5, from the spread runs: in-window parts count at most 2, the 40 nF part at least 25
+* LIMIT = 5, from the spread runs: in-window parts count at most 2, the 40 nF part at least 27
 Vlimit limit_source 0 1.2
 Rl0 limit_source limit0 50
 Rl1 0 limit1 50

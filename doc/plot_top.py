@@ -48,7 +48,7 @@ def main():
     axes[0][0].set_ylabel("VOUT (V)")
     axes[1][0].set_ylabel("G, FIRE, DONE, RSTN (V)")
     axes[1][0].legend(fontsize=7, loc="lower left")
-    figure.suptitle("Top bench at tt, schematic: EN at 5 us, TM at 205 us, 0.1 mA load", fontsize=10)
+    figure.suptitle("Top bench at tt, schematic with the extracted amplifier: EN at 5 us, TM at 205 us, 0.1 mA load", fontsize=10)
     figure.tight_layout()
     figure.savefig("doc/top_tt.png", dpi=80)
 

@@ -35,8 +35,8 @@ def read_columns(path, vectors, complex_values=False):
 
     if any(row[width * index] != row[0] for row in rows for index in range(vectors)):
         raise MeasureError(f"{path}: the vectors do not share one scale")
-    # A transient may write one time point twice, at a breakpoint (seen in the top bench, with the
-    # sequencer's breakpoints): the later row, the point as accepted, stands for both.
+    # A transient may write one time point twice, at a breakpoint (seen once in the top bench, while
+    # its clock was an ngspice source): the later row, the point as accepted, stands for both.
     rows = [row for row, after in zip(rows, rows[1:] + [None]) if after is None or after[0] != row[0]]
     if len(rows) < 2:
         raise MeasureError(f"{path} holds fewer than two points of its scale")
