@@ -134,6 +134,9 @@ run of 5dafc32 took 55 minutes.
 
 ![VOUT and G in the top bench at tt](doc/top_tt.png)
 
+The plot is from `make top` with the benches of 2f1dbaf (schematic with the extracted amplifier):
+left the 1 uF part, which passes; right the 40 nF part, which rings and fails.
+
 ## Getting started
 
 The tools come with the machine: ngspice 45 with d_cosim, Icarus Verilog, xschem, KLayout's Python
