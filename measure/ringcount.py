@@ -48,7 +48,7 @@ def window_exits(times, differences, start, stop, threshold=THRESHOLD, hysteresi
 
 
 def main(folder):
-    times, (gate, filtered) = read_columns(Path(folder, "top.dat"), 2)
+    times, (gate, filtered) = read_columns(Path(folder, "top.dat"), 2, transient=True)
     latched, start, stop = read_settings(Path(folder, "top.par"), ["count", "fire_s", "done_s"])
     if latched != int(latched) or not 0 <= latched <= SATURATION:
         raise MeasureError(f"the latched count {latched:g} is not a count of 0 to {SATURATION}")

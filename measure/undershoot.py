@@ -36,7 +36,7 @@ def undershoot_mv(times, values, step):
 
 
 def main(folder, name):
-    times, (values,) = read_columns(Path(folder, f"{name}.dat"), 1)
+    times, (values,) = read_columns(Path(folder, f"{name}.dat"), 1, transient=True)
     (step,) = read_settings(Path(folder, f"{name}.par"), ["step_s"])
     print(f"undershoot_mv = {undershoot_mv(times, values, step):.4f}")
 

@@ -8,7 +8,7 @@ class MeasureError(Exception):
     """A file that is missing, empty or not what its bench should have written."""
 
 
-def read_columns(path, vectors, complex_values=False):
+def read_columns(path, vectors, complex_values=False, transient=False):
     """The scale and each vector of a wrdata file, as lists (complex where asked), in the file's order.
 
     wrdata writes one scale column before each vector, and real and imaginary parts for an AC run.
@@ -35,11 +35,13 @@ def read_columns(path, vectors, complex_values=False):
 
     if any(row[width * index] != row[0] for row in rows for index in range(vectors)):
         raise MeasureError(f"{path}: the vectors do not share one scale")
-    # A transient may write one time point twice, at a breakpoint (seen once in the top bench, while
-    # its clock was an ngspice source): the later row, the point as accepted, stands for both.
-    rows = [row for row, after in zip(rows, rows[1:] + [None]) if after is None or after[0] != row[0]]
-    if len(rows) < 2:
-        raise MeasureError(f"{path} holds fewer than two points of its scale")
+    if transient:
+        # A transient may write one time point twice, at a breakpoint (seen once in the top bench,
+        # while its clock was an ngspice source): the later row, the point as accepted, stands for
+        # both. A sweep's scale never repeats, so there a repeated point still fails below.
+        rows = [row for row, after in zip(rows, rows[1:] + [None]) if after is None or after[0] != row[0]]
+        if len(rows) < 2:
+            raise MeasureError(f"{path} holds fewer than two points of its scale")
     scale = [row[0] for row in rows]
     steps = [later - earlier for earlier, later in zip(scale, scale[1:])]
     if not (all(step > 0 for step in steps) or all(step < 0 for step in steps)):

@@ -229,8 +229,20 @@ def test_garbled_or_empty_files_fail(tmp_path, text):
 
 def test_a_repeated_time_point_counts_once(tmp_path):
     (tmp_path / "repeated.dat").write_text("1 5\n2 6\n2 7\n3 8\n")
-    times, (values,) = read_columns(tmp_path / "repeated.dat", 1)
+    times, (values,) = read_columns(tmp_path / "repeated.dat", 1, transient=True)
     assert times == [1, 2, 3] and values == [5, 7, 8]
+
+
+def test_a_repeated_sweep_point_fails(tmp_path):
+    (tmp_path / "repeated.dat").write_text("1 5\n2 6\n2 7\n3 8\n")
+    with pytest.raises(MeasureError, match="neither rises nor falls"):
+        read_columns(tmp_path / "repeated.dat", 1)
+
+
+def test_a_transient_of_one_repeated_point_fails(tmp_path):
+    (tmp_path / "one.dat").write_text("1 1\n1 2\n")
+    with pytest.raises(MeasureError, match="fewer than two points"):
+        read_columns(tmp_path / "one.dat", 1, transient=True)
 
 
 def test_missing_file_fails(tmp_path):
