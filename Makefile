@@ -10,9 +10,9 @@ BUILD := build
 NETLISTS := $(LEAVES:%=$(BUILD)/cells/%.spice)
 COSIM := $(BUILD)/sim/sequencer.vvp
 
-.PHONY: all setup netlists rtl test signoff check top sweep-cap clean
+.PHONY: all setup netlists rtl model test signoff check top sweep-cap sweep-model clean
 
-all: netlists rtl gds
+all: netlists rtl gds model
 
 netlists: $(NETLISTS)
 
@@ -32,11 +32,22 @@ $(COSIM): rtl/sequencer.sv benches/sequencer_cosim.sv
 	@mkdir -p $(BUILD)/sim
 	iverilog -g2012 -o $@ $^
 
+# THE LOOP'S MODEL
+# OpenVAF compiles the Verilog-A into an OSDI library for ngspice; model/fit.py (the model bench)
+# fits its parameters at each corner.
+MODEL := $(BUILD)/model/ldo_loop.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/ldo_loop.va
+	@mkdir -p $(BUILD)/model
+	openvaf $< -o $@
+
 # SET-UP
 # The EDA tools (ngspice 45 with d_cosim, Icarus 13, xschem, Magic, Netgen, signoff) come with the machine.
-TOOLS := ngspice iverilog vvp xschem signoff patch magic netgen
+TOOLS := ngspice iverilog vvp xschem signoff patch magic netgen openvaf
 APT_PACKAGES := patch
-PIP_PACKAGES := pytest matplotlib klayout
+PIP_PACKAGES := pytest matplotlib klayout numpy scipy
 
 setup:
 	@missing=""; for package in $(APT_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; done; \
