@@ -33,8 +33,9 @@ $(COSIM): rtl/sequencer.sv benches/sequencer_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # SET-UP
-# The EDA tools (ngspice 45 with d_cosim, Icarus 13, xschem, Magic, Netgen, signoff) come with the machine.
-TOOLS := ngspice iverilog vvp xschem signoff patch magic netgen
+# The EDA tools (ngspice 45 with d_cosim, Icarus 13, xschem, Magic, Netgen, Yosys, OpenROAD and its flow in
+# FLOW_HOME, signoff) come with the machine.
+TOOLS := ngspice iverilog vvp xschem signoff patch magic netgen yosys openroad
 APT_PACKAGES := patch
 PIP_PACKAGES := pytest matplotlib klayout
 
@@ -82,3 +83,13 @@ gds: $(BUILD)/gds/ea.gds
 $(BUILD)/gds/ea.gds: layout/ea.py
 	@mkdir -p $(BUILD)/gds
 	$${PYTHON_EXE:-python3} layout/ea.py $@
+
+# SEQUENCER LAYOUT
+# The sequencer through the kit's stock OpenROAD flow in build/flow; flow/run.sh prints its figures, and
+# signoff's flow bench runs the same script. flow-picture draws doc/sequencer_layout.png from its GDS.
+.PHONY: flow flow-picture
+flow:
+	bash flow/run.sh
+
+flow-picture:
+	$${PYTHON_EXE:-python3} flow/picture.py

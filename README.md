@@ -91,6 +91,8 @@ leaf is drawn, and the model is not built, so no figure comes from either.
 | testmode_passes, testmode_count (ext.) | pass, count error ≤ 1 | pass, count 0 or 1, error 0 | all corners, 0.8 and 1.2 uF, 10 and 300 mohm |
 | testmode_fails_bad_cap, testmode_count_bad_cap (ext.) | fail, count error ≤ 1 | fail, count 31, error 0 | all corners, 40 nF |
 | sequencer_bench, sequencer_reset | 0 | 0 | Icarus |
+| flow_routed | 0 violations after detailed routing | 0 | the stock OpenROAD flow, below |
+| flow_slack_slow, flow_slack_fast | ≥ 0 ns, worst setup or hold, 5 % derate | 0.290 ns, 0.123 ns (hold) | slow and fast Liberty, below |
 
 The project's own rows, in signoff/ldo.toml:
 
@@ -117,8 +119,43 @@ them: every part of an N+ area outside a well lies within 11.8 um of a contacted
 wide-line spacing.
 
 What is not met or not built is in signoff/pending, which CI prints: the PSRR stretch row (36.9 dB
-against 40), the model and its agreement row, the sequencer's flow and its three rows, and the
+against 40), the model and its agreement row, and the
 second planted fault, which moves a figure of the model.
+
+### The sequencer's layout
+
+The sequencer is hardened by the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2,
+sg13g2_stdcell): `make flow` runs flow/run.sh, which runs the flow with flow/config.mk in build/flow
+and prints the three figures; signoff's `flow` bench runs the same script. Yosys reads
+rtl/sequencer.sv as written, through its built-in SystemVerilog front end (read_slang). The flow
+repairs the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) Liberty corners together, with 0.1 ns of
+hold margin, and repairs timing only once the clock tree is built, with the SDC read again for it
+(flow/post_cts.tcl). flow/constraint.sdc holds the tester's 10 MHz CLK; HI and LO as the clocks of
+their toggle flops, asynchronous to CLK and to each other; TM and VOUT_OK as asynchronous resets
+with a 10 ns bound to the reset synchroniser; LIMIT valid from 30 ns after CLK and held 2 ns;
+outputs strobed 30 ns before the next edge; and a 5 % derate, early and late. The rest follows the
+traps that the stock flow meets on IHP: leaves of at most 8 in the clock tree and buffers every
+100 um along its root, tracks on the cells' 0.48 by 0.42 um grid, 30 % of each routing layer held
+back in global routing, fill cells without decaps, and two threads.
+
+The block is 157 cells (31 flops, 9 clock buffers, 20 buffers from repair) in 2,734 um² on a
+100 by 100 um core (the least that the platform's power ring takes), 29 % used. The slack figures
+are flow/slack.tcl's, on the final database with the flow's own extraction (OpenRCX, the platform's
+rules) and one corner's Liberty loaded at a time. At both corners the worst is a hold slack, between
+two stages of a synchroniser on the same leaf buffer of CLK's tree (sync_hi or sync_lo, 0 to 1); the worst setup slack is 9.5 ns, on the 10 ns bound from
+VOUT_OK.
+
+| figure | value |
+|---|---|
+| route_violations | 0 |
+| slack_slow_ns | 0.2902 (worst hold; worst setup 9.507) |
+| slack_fast_ns | 0.1229 (worst hold; worst setup 9.797) |
+
+These are from `make flow` and `signoff sim signoff/ldo.toml flow` on the commit that added the
+flow (2026-12-25, 8 cores, the flow on 2 threads): 50 s from RTL to the final layout, 52 to 62 s for the
+whole script; three runs gave the same figures. The picture is from `make flow-picture` on that run.
+
+![The sequencer's routed layout](doc/sequencer_layout.png)
 
 ### Where CI's time goes
 
@@ -158,7 +195,8 @@ One bench at one corner, while designing:
 
 Longer studies are make targets whose results are committed: `make sweep-cap` runs the top bench
 over capacitors from 40 nF to 1.2 uF at tt (doc/capacitor_sweep.csv and .png). `make gds` draws the
-amplifier into build/gds/ea.gds.
+amplifier into build/gds/ea.gds. `make flow` takes the sequencer through the stock OpenROAD flow and
+prints its figures, and `make flow-picture` then draws doc/sequencer_layout.png.
 
 ## Files
 
@@ -167,6 +205,7 @@ amplifier into build/gds/ea.gds.
 | cells/ | the leaves as xschem schematics and symbols, cells/ldo_core.spice |
 | layout/ | the amplifier's layout script, its picture, the own measurement of two kit rules |
 | rtl/ | the sequencer |
+| flow/ | the sequencer's OpenROAD flow: configuration, SDC, hooks, run script, slack script, picture |
 | benches/ | one ngspice deck per row group, the sequencer's Icarus benches |
 | measure/ | phase margin, plateau, dropout, undershoot and ring count from the benches' data |
 | tests/ | pytest cases on typed-in waveforms and small layouts, planted faults |
