@@ -1,6 +1,6 @@
 # The sequencer through the kit's stock OpenROAD flow ($FLOW_HOME) on sg13g2_stdcell. flow/run.sh
-# runs it; the settings below that are not the flow's defaults are each from a trap met with the
-# stock flow on IHP (doc/failures.md) or from the block's size.
+# runs it; the settings below that are not the flow's defaults each avoid a known trap of the stock
+# flow on IHP, or follow from the block's size.
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
 export DESIGN_NAME = sequencer
