@@ -44,8 +44,9 @@ $(MODEL): model/ldo_loop.va
 	openvaf $< -o $@
 
 # SET-UP
-# The EDA tools (ngspice 45 with d_cosim, Icarus 13, xschem, Magic, Netgen, signoff) come with the machine.
-TOOLS := ngspice iverilog vvp xschem signoff patch magic netgen openvaf
+# The EDA tools (ngspice 45 with d_cosim, Icarus 13, xschem, Magic, Netgen, OpenVAF, Yosys, OpenROAD and
+# its flow in FLOW_HOME, signoff) come with the machine.
+TOOLS := ngspice iverilog vvp xschem signoff patch magic netgen openvaf yosys openroad
 APT_PACKAGES := patch
 PIP_PACKAGES := pytest matplotlib klayout numpy scipy
 
@@ -93,3 +94,13 @@ gds: $(BUILD)/gds/ea.gds
 $(BUILD)/gds/ea.gds: layout/ea.py
 	@mkdir -p $(BUILD)/gds
 	$${PYTHON_EXE:-python3} layout/ea.py $@
+
+# SEQUENCER LAYOUT
+# The sequencer through the kit's stock OpenROAD flow in build/flow; flow/run.sh prints its figures, and
+# signoff's flow bench runs the same script. flow-picture draws doc/sequencer_layout.png from its GDS.
+.PHONY: flow flow-picture
+flow:
+	bash flow/run.sh
+
+flow-picture:
+	$${PYTHON_EXE:-python3} flow/picture.py
