@@ -261,6 +261,33 @@ def fit(folder, vdd, temp):
         values.append(float((1 / z[at]).imag / (2 * math.pi * f[at])))
     p["ce"] = float(np.median(values))
 
+    # The folding nodes and the mirror: the gain from FB to VE over its one-pole part,
+    # E = H / H(0) (1 + s ce / go), fitted as 1 / (1 + s / (2 pi fx))^2 up to three times the
+    # output pole at each line current, then fx as a power of the current.
+    lags = []
+    for il, z_run, h_run in zip(line_currents, blocks(table(folder, "ea_z.dat", 3), 141),
+                                blocks(table(folder, "ea_h.dat", 3), 141)):
+        f, s = h_run[:, 0], 2j * math.pi * h_run[:, 0]
+        z, h = z_run[:, 1] + 1j * z_run[:, 2], h_run[:, 1] + 1j * h_run[:, 2]
+        admittance = 1 / z
+        go, corner = admittance[0].real, pole_hz(f, h)
+        at = int(np.argmin(np.abs(f - corner)))
+        ce = admittance[at].imag / (2 * math.pi * f[at])
+        excess = h / h[0] * (1 + s * ce / go)
+        use = f <= 3 * corner
+
+        def lag(q):
+            error = np.log(excess[use] * (1 + s[use] / (2 * math.pi * math.exp(q[0]))) ** 2)
+            return np.concatenate([error.real, error.imag])
+
+        result = least_squares(lag, [math.log(5 * corner)])
+        lags.append((math.exp(result.x[0]), float(np.max(np.abs(lag(result.x))))))
+    exponent, intercept = np.polyfit(np.log(line_currents / 1e-6), np.log([x for x, _ in lags]), 1)
+    p["fx0"], p["ex"] = math.exp(intercept), float(exponent)
+    report["fit_fold_lag_max"] = max(error for _, error in lags)
+    if report["fit_fold_lag_max"] > 0.5:
+        raise FitError(f"the folding nodes' lag: error {report['fit_fold_lag_max']:.2f}")
+
     # The line's filter capacitance from its step: C dV/dt = I(t) - I_diode(V), fitted to V(t).
     step = table(folder, "ea_step.dat", 2)
     t, v_iad = step[:, 0], step[:, 1]
@@ -333,7 +360,7 @@ def nodeset(p, vdd, load):
 def model_card(p, tm):
     """The .model line for ngspice's OSDI device; cout and esr are the deck's parameters."""
     names = ["ut", "isp", "vtp", "np", "lam", "vsd0", "k", "vg0", "vglo", "vghi", "isn", "vtn", "nn", "ifl", "acp", "bcp",
-             "isb", "vtb", "nb", "cb", "ai0", "eai", "wi0", "ewi", "aj0", "eaj", "wj0", "ewj", "vrf", "vos", "ce", "r1", "r2", "cbyp", "cin"]
+             "isb", "vtb", "nb", "cb", "ai0", "eai", "wi0", "ewi", "aj0", "eaj", "wj0", "ewj", "vrf", "vos", "ce", "fx0", "ex", "r1", "r2", "cbyp", "cin"]
     values = " ".join(f"{name}={p[name]:.6g}" for name in names)
     gate = " ".join(f"cg{i}={p[f'cg{i}_tm{tm}']:.6g}" for i in range(3))
     return f".model ldo ldo_loop cout={{cout}} esr={{esr}} {gate} {values}\n"
@@ -346,7 +373,7 @@ def main():
     osdi = ROOT / "build/model/ldo_loop.osdi"
     if not osdi.is_file():
         raise FitError(f"{osdi} is missing: run make model")
-    for source in sorted((ROOT / "model/blocks").glob("*.sp")) + [ROOT / "model/loop.sp", ROOT / "model/step.sp", ROOT / "model/step_model.sp"]:
+    for source in sorted((ROOT / "model/blocks").glob("*.sp")) + [ROOT / "model/loop.sp", ROOT / "model/step.sp", ROOT / "model/step_model.sp", ROOT / "model/sweep.sp"]:
         shutil.copy(source, folder)
     shutil.copy(ROOT / "cells/ldo_core.spice", folder)
     spiceinit(folder, osdi)
@@ -356,7 +383,7 @@ def main():
 
     run(folder, "pass.sp", ["pass_dc.dat", "pass_gds.dat", "pass_ac_tm1.dat", "pass_ac_tm0.dat"])
     run(folder, "ea_dc.sp", ["ea_line.dat", "ea_fb.dat", "ea_ve.dat", "ea_dc.op"])
-    run(folder, "ea_ac.sp", ["ea_z.dat", "ea_step.dat"])
+    run(folder, "ea_ac.sp", ["ea_z.dat", "ea_h.dat", "ea_step.dat"])
     run(folder, "div.sp", ["div.op", "div_ac.dat"])
     p, report = fit(folder, vdd, temp)
     for name, value in sorted(p.items()):
@@ -367,6 +394,7 @@ def main():
     # The model's own loop at 5 mA, 0.8 uF and 10 mohm, test mode off, and its gate pole with the
     # test mode's loads on the gate.
     Path(folder, "ldo_model.spice").write_text(model_card(p, 0))
+    Path(folder, "ldo_model_tm.spice").write_text(model_card(p, 1))
     for name, load in (("5m", 5e-3), ("4.5m", 4.5e-3), ("0.1m", 0.1e-3)):
         Path(folder, f"nodeset_{name}.spice").write_text(nodeset(p, vdd, load))
     run(folder, "loop.sp", ["loop.dat", "loop.op"])
@@ -389,6 +417,9 @@ def main():
         found = []
         for name in ("step.dat", "step_model.dat"):
             data = table(folder, name, 2)
+            before = data[(data[:, 0] > 2.5e-6) & (data[:, 0] < 5e-6), 1]
+            if not len(before) or not 1.1 < before.mean() < 1.3 or 1000 * np.ptp(before) > 0.02:
+                raise FitError(f"{name}: VOUT was not settled at its level before the step")
             found.append(undershoot_mv(list(data[:, 0]), list(data[:, 1]), 5e-6))
         transistors, model = found
         if transistors <= 0:

@@ -17,7 +17,7 @@
 module ldo_loop(vin, vss, vref, vout, g, ve, iad, fbx, fby);
     inout vin, vss, vref, vout, g, ve, iad, fbx, fby;
     electrical vin, vss, vref, vout, g, ve, iad, fbx, fby;
-    electrical nesr;
+    electrical nesr, nx1, nx2;
 
     // OUTPUT CAPACITOR AND ITS ESR
     parameter real cout = 1e-6 from (0:inf);
@@ -62,6 +62,10 @@ module ldo_loop(vin, vss, vref, vout, g, ve, iad, fbx, fby);
     parameter real vrf = 0.56;                      // the replica's level that VE is set against
     parameter real vos = 0.0;                       // systematic offset at the input
     parameter real ce = 0.3e-12 from (0:inf);       // the amplifier's output node
+    // The input pair's current reaches VE through the folding nodes and the mirror: two equal lags
+    // at fx0 (ib / 1 uA)^ex, each node's conductance following the line current.
+    parameter real fx0 = 2e7 from (0:inf);
+    parameter real ex = 0.5;
 
     // DIVIDER
     parameter real r1 = 120e3 from (0:inf);
@@ -121,8 +125,12 @@ module ldo_loop(vin, vss, vref, vout, g, ve, iad, fbx, fby);
         wi = wi0 * pow(ib / 1e-6, ewi);
         aj = aj0 * pow(ib / 1e-6, eaj);
         wj = wj0 * pow(ib / 1e-6, ewj);
-        I(vss, ve) <+ ib * (ai * tanh((V(vref, vss) - V(fby, vss) - vos) / wi)
-                            - aj * tanh((V(ve, vss) - vrf) / wj));
+        // The input pair's current, in uA on nx1 and nx2, lagged twice; the gain-setting pair's at once.
+        I(nx1, vss) <+ 1e-6 * pow(ib / 1e-6, ex) * (V(nx1, vss) - ib / 1e-6 * ai * tanh((V(vref, vss) - V(fby, vss) - vos) / wi))
+                       + ddt(1e-6 * V(nx1, vss) / (2 * `M_PI * fx0));
+        I(nx2, vss) <+ 1e-6 * pow(ib / 1e-6, ex) * (V(nx2, vss) - V(nx1, vss))
+                       + ddt(1e-6 * V(nx2, vss) / (2 * `M_PI * fx0));
+        I(vss, ve) <+ 1e-6 * V(nx2, vss) - ib * aj * tanh((V(ve, vss) - vrf) / wj);
         I(ve, vss) <+ ddt(ce * V(ve, vss));
 
         // Divider with its bypass capacitor; the amplifier's input capacitance on fby.

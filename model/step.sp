@@ -23,6 +23,7 @@ Iload vout 0 pwl(0 4.5m 5u 4.5m 5.1u 5m)
 .control
 set num_threads=1
 set wr_singlescale
+optran 1 1 1 0.2u 1m 0
 save vout
 tran 5n 25u 0 5n
 wrdata step.dat v(vout)
