@@ -44,5 +44,9 @@ let under = (vpre - vlow)*1000
 let ripple_mv = ripple*1000
 echo "undershoot_own_mv = $&under"
 echo "preripple_mv = $&ripple_mv"
+* CURVE FOR THE DATASHEET, judged by no row (doc/plot_curves.py): VOUT against the load, Ilight's
+* 0.1 mA plus Istep swept from 0 to 4.9 mA, after the measurements above
+dc istep 0 4.9m 0.1m
+wrdata loadreg.dat v(vout)
 .endc
 .end

@@ -35,5 +35,9 @@ ac lin 1 100k 100k
 let gain = abs(v(vout)/v(vin_s))
 let rej = -20*log10(gain)
 echo "psrr_db = $&rej"
+* CURVE FOR THE DATASHEET, judged by no row (doc/plot_curves.py): the rejection from 10 Hz to
+* 100 MHz, after the measurement above
+ac dec 20 10 100meg
+wrdata psrr_curve.dat v(vout) v(vin_s)
 .endc
 .end

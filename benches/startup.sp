@@ -31,6 +31,8 @@ Rload vout 0 {rload}
 set num_threads=1
 save vout vin#branch
 tran 0.1u 420u 0 0.2u
+* the curve for the datasheet (doc/plot_curves.py), judged by no row
+wrdata startup.dat v(vout)
 meas tran vpeak max v(vout) from=$&ten to=420u
 meas tran ipeak min i(vin) from=$&ten to=420u
 meas tran vfinal avg v(vout) from=380u to=420u
