@@ -10,7 +10,7 @@ BUILD := build
 NETLISTS := $(LEAVES:%=$(BUILD)/cells/%.spice)
 COSIM := $(BUILD)/sim/sequencer.vvp
 
-.PHONY: all setup netlists rtl test signoff check top sweep-cap clean
+.PHONY: all setup netlists rtl test signoff check top sweep-cap plots clean
 
 all: netlists rtl gds
 
@@ -70,6 +70,11 @@ CORES ?= 3
 
 sweep-cap: all
 	$(PYTHON) doc/capacitor_sweep.py $(CORES)
+
+# The datasheet's curves (doc/curve_*.png) from the runs that `make check` leaves in
+# build/signoff/ldo; the script stops with a message where a run it needs is missing.
+plots:
+	$(PYTHON) doc/plot_curves.py
 
 clean:
 	rm -rf $(BUILD)

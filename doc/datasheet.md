@@ -77,3 +77,36 @@ DONE never rises, so step 6 rejects it.
 ## Typical figures
 
 See the results table in the README for each figure with its corner, bench and run.
+
+## Curves
+
+Each curve is at tt, ss_cold and ff_hot, on the schematic with the extracted error amplifier.
+doc/plot_curves.py draws them from the run folders of a sign-off run (`make plots` after
+`make check`). The PNGs here are made by doc/plot_curves.py from `signoff sim` runs of commit
+ea9c21c, with the other row parameters pinned as each line says (`--samples 0 -j 2`).
+
+![Loop gain and phase](curve_loopgain.png)
+
+Loop gain at 0.1 and 5 mA with 0.8 uF and 10 mohm, loopgain bench (`--at iload=0.1m,5m --at
+cout=0.8u --at esr=10m --at badcap=0`): crossover 12 to 16 kHz at 0.1 mA and 317 to 425 kHz at
+5 mA, phase margin 64.5 to 70.7 degrees.
+
+![Load regulation](curve_loadreg.png)
+
+VOUT against the load, the loadstep bench's DC sweep of the load after its transient (`--at
+cout=0.8u --at esr=10m --at badcap=0`): 1.2035 to 1.2065 V at 0.1 mA, 9.1 to 14.1 mV lower at 5 mA.
+
+![Load step](curve_loadstep.png)
+
+The 0.1 to 5 mA step in 100 ns with 0.8 uF and 10 mohm, loadstep bench, the same runs: undershoot
+16.0 to 21.3 mV.
+
+![Start-up](curve_startup.png)
+
+Start-up from EN rising into 240 ohm with 0.8 uF and 10 mohm, startup bench (`--at iload=5m --at
+cout=0.8u --at esr=10m`): within 2 % after 61.7 to 70.5 us.
+
+![Supply rejection](curve_psrr.png)
+
+Supply rejection at 5 mA with the bench's 1 uF and 0.1 ohm, psrr bench (`--at iload=5m`): 36.9 to
+37.1 dB at 100 kHz, the stretch row's point, and 27.8 dB at least, at 447 kHz.
