@@ -27,7 +27,7 @@ set num_threads=1
 set wr_singlescale
 set appendwrite=0
 save v(g) i(vpo) i(viad) i(vfl) v(vrf)
-dc vve 0.3 0.9 2m
+dc vve 0.15 0.9 2m
 wrdata pass_dc.dat v(g) i(vpo) i(viad) i(vfl) v(vrf)
 * Mp's output conductance at a gate drive near the middle of the range
 alter vve dc=0.62
@@ -35,7 +35,7 @@ dc vpo 1.0 1.4 5m
 wrdata pass_gds.dat v(g) i(vpo)
 * the gate's AC response at each VE, test mode on (file _tm1), then off (_tm0)
 set appendwrite
-foreach vev 0.44 0.47 0.50 0.53 0.56 0.59 0.62 0.65 0.68 0.71 0.74 0.77
+foreach vev 0.200 0.225 0.250 0.275 0.300 0.325 0.350 0.375 0.400 0.425 0.450 0.475 0.500 0.525 0.550 0.575 0.600 0.625 0.650 0.675 0.700 0.725 0.750 0.775 0.800
   alter vve dc=$vev
   op
   let ipass = i(vpo)
@@ -45,7 +45,7 @@ foreach vev 0.44 0.47 0.50 0.53 0.56 0.59 0.62 0.65 0.68 0.71 0.74 0.77
   wrdata pass_ac_tm1.dat v(g)
 end
 alter vtm dc=0
-foreach vev 0.44 0.47 0.50 0.53 0.56 0.59 0.62 0.65 0.68 0.71 0.74 0.77
+foreach vev 0.200 0.225 0.250 0.275 0.300 0.325 0.350 0.375 0.400 0.425 0.450 0.475 0.500 0.525 0.550 0.575 0.600 0.625 0.650 0.675 0.700 0.725 0.750 0.775 0.800
   alter vve dc=$vev
   op
   let ipass = i(vpo)

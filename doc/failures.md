@@ -387,3 +387,46 @@ With the clock in Verilog, the clean-clone run of 8d7f0ca finished every top-ben
 - Fix: reltol 1e-4 in benches/top.sp, as the start-up and accuracy benches have. By hand, both runs
   then finished, 60 nF counting 12 and 200 nF 4, in 122 and 94 s; a 10 ns longest step, with or
   without reltol 1e-4, gave the same counts in 164 to 198 s.
+
+## The loop's model: its first fits
+
+The model bench (model/fit.py, `signoff sim signoff/ldo.toml model`, at tt with 0.8 uF unless named)
+on its way to its present form:
+
+- The divider's two capacitors fitted by least squares from 1 pF each went to 1e-24 F, a false
+  minimum, with 18 % error in the ratio. Cause: the strings' own distributed capacitance above
+  30 MHz and a badly scaled search. Fix: the divider's response is linear in the two capacitances
+  once multiplied out; solved as linear least squares, each frequency divided by |s|, up to 30 MHz:
+  0.75 and 1.59 pF, 2.1 % worst error.
+- The amplifier's tanh pairs, fitted to every line current at once with the error divided by the
+  amplitude, ran to the bounds (width 0.5 V, amplitude 35): dividing by the amplitude rewarded a
+  large one. Fixed by fitting each line current on its own and the amplitudes and widths as powers
+  of the current.
+- The model's undershoot for the 4.5 to 5 mA step was 0.258 mV against the transistors' 0.335 mV
+  (23 %). The step is overdamped, so the figure is almost all the load regulation between 4.5 and
+  5 mA, that is the amplifier's gain at its operating point. The input pair's tanh, fitted over
+  +-60 mV in 2 mV steps, had its slope at the operating point (3 mV off balance) 7 to 21 % too steep.
+  Fix: the FB sweep in 0.25 mV steps over +-40 mV, the amplitude taken at +-40 mV and the width fitted
+  within 8 mV of balance: 0.312 against 0.335 mV (6.7 %).
+- At ss_cold the transistors' run printed 8.0 mV: with reltol 1e-6 the operating point failed
+  (gmin and source stepping), ngspice fell back to a transient from 0 V, and VOUT was still rising
+  at the step. Fix: `optran` in model/step.sp as in the load-step bench, and the bench refuses a
+  waveform whose VOUT before the step is outside 1.1 to 1.3 V or moves by more than 20 uV: 0.288
+  against the model's 0.271 mV (5.9 %).
+- With one pole in the amplifier, the model's loop at tt had 12 and 27 degrees of phase margin with
+  40 nF at 0.1 and 2.1 mA where the loopgain bench has 3.4 and 7.8, and the test's ring died early:
+  40 nF counted 8 against the transistors' 31. The amplifier's own gain from FB to VE (block run)
+  has 24 degrees more lag than one pole at its corner and 68 degrees at three times it: the folding
+  nodes and the mirror. Fix: two equal lags on the input pair's current, their pole a power of the
+  line current, fitted from that gain: -5.4 and 9.5 degrees with 40 nF, which counts 18.
+
+Still open, written down here and in doc/review.md: at 5 mA with 0.8 uF and 10 mohm the model's
+phase margin is 80 to 83 degrees at the three corners where the loopgain bench prints 64.5 to 70.7.
+A block run of the amplifier with an AC current on its bias line (FB held) shows the fold
+unbalanced by a change of the line current for a while, VE rising with the line's rate of change
+(phase near +80 degrees up to 300 kHz, about 1.3 times the current change at 1 MHz with 1 uA of
+line): the tails follow the line through the mirror node pb, the folding sinks at once. Modelled as
+a lagged high-pass of the line current into VE, fitted from that run, it made the model's loop
+unstable at 5 mA (phase margin -75 degrees), while the transistors' loop shows only about 15
+degrees of extra lag at crossover, so the block run does not give that path as the core sees it.
+The attempt was taken out; the model has no such path, and its figures at 5 mA are optimistic.
