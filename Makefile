@@ -10,7 +10,7 @@ BUILD := build
 NETLISTS := $(LEAVES:%=$(BUILD)/cells/%.spice)
 COSIM := $(BUILD)/sim/sequencer.vvp
 
-.PHONY: all setup netlists rtl model test signoff check top sweep-cap sweep-model plots clean
+.PHONY: all setup netlists rtl model test signoff check top sweep-cap sweep-model plots characteristics clean
 
 all: netlists rtl gds model
 
@@ -90,6 +90,13 @@ sweep-model: all
 # build/signoff/ldo; the script stops with a message where a run it needs is missing.
 plots:
 	$(PYTHON) doc/plot_curves.py
+
+# The datasheet's electrical characteristics (doc/characteristics.md) from the run that `make check`
+# leaves in build/signoff/ldo and build/signoff/ea; RUN_NAME says which run it was, for instance
+# make characteristics RUN_NAME="clean-clone CI of 2f1dbaf". The script stops with a message on a
+# missing or garbled file, or a row that the configurations do not hold.
+characteristics:
+	$(PYTHON) doc/characteristics.py --ea-root $(BUILD)/signoff/ea $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
 
 clean:
 	rm -rf $(BUILD)
