@@ -122,6 +122,48 @@ What is not met or not built is in signoff/pending, which CI prints: the PSRR st
 against 40), the model and its agreement row, and the
 second planted fault, which moves a figure of the model.
 
+### The loop's model
+
+model/ldo_loop.va is the regulator's loop as plain branch equations, compiled by OpenVAF (`make
+model`, into build/model/): the output capacitor with its ESR; the pass device, its diode Md and
+the transconductor Mn as EKV laws of their gate drives, so that every gain and pole follows the
+instantaneous current; the gate's capacitance as a quadratic in its drive, with and without the
+test mode's loads; the amplifier as two tanh pairs whose amplitudes and widths are powers of its
+bias line's current, with its output capacitance and two lags for its folding nodes; the bias line
+as a node of its own, its diode and 8.6 pF of filter (a state, not a function of the pass current);
+and the divider with its bypass capacitor and the amplifier's input capacitance. The gate is a pin,
+so the gate filter's own cell hangs on it in the test-mode runs.
+
+The model bench (`command = "python3 -m model.fit"`, cells as in the core) runs, at the corner it is
+given, the pass stage alone (model/blocks/pass.sp: DC against VE, AC from VE to the gate at 25 drives,
+test mode on and off), the amplifier alone (ea_dc.sp, ea_ac.sp: its line's diode, its output
+current against each input at eight line currents, its output impedance and gain, a step of its
+line's current) and the divider with the amplifier on its tap (div.sp), all on the kit's models
+with the extracted amplifier; model/fit.py fits the parameters (numpy, scipy) and refuses any fit
+worse than its bound. It then prints the model's own figures at 5 mA, 0.8 uF and 10 mohm (model/loop.sp)
+and, with COMPARE = 1, runs the whole core (model/step.sp) and the model (model/step_model.sp) on a
+4.5 to 5 mA step with 100 ns edges at reltol 1e-6. By hand (`signoff sim`, 2026-12-25, the commits
+that added the model and its folding lags):
+
+| corner | undershoot, transistors | model | error | model's phase margin | gate pole / crossover |
+|---|---|---|---|---|---|
+| tt | 0.3345 mV | 0.3121 mV | 6.7 % | 81.0 degrees | 42.3 |
+| ss_cold | 0.288 mV | 0.271 mV | 5.9 % | 80.3 degrees | 38.2 |
+| ff_hot | 0.4071 mV | 0.4079 mV | 0.2 % | 82.7 degrees | 49.6 |
+
+The step is overdamped, so the undershoot is almost all the load regulation between 4.5 and 5 mA,
+and 0.8 and 1.2 uF give the same figures. The model's phase margin at 5 mA is 10 to 16 degrees
+above the loopgain bench's (67.4 degrees at tt); doc/failures.md records what was found and tried.
+
+`make sweep-model` (doc/model_sweep.py) runs the test mode on the model over 15 capacitors from
+40 nF to 2 uF and 7 ESRs from 10 mohm to 1 ohm at tt, ss_cold and ff_hot (doc/model_sweep.csv and
+the map below), sets the transistors' counts from doc/capacitor_sweep.csv beside it, and runs the
+top bench on the transistors at the model's boundary (doc/model_boundary.csv).
+
+SWEEP_RESULTS
+
+![The test mode on the model](doc/model_sweep.png)
+
 ### The sequencer's layout
 
 The sequencer is hardened by the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2,

@@ -430,3 +430,15 @@ a lagged high-pass of the line current into VE, fitted from that run, it made th
 unstable at 5 mA (phase margin -75 degrees), while the transistors' loop shows only about 15
 degrees of extra lag at crossover, so the block run does not give that path as the core sees it.
 The attempt was taken out; the model has no such path, and its figures at 5 mA are optimistic.
+
+Two runs by hand then located most of the gap (tt, 5 mA, 0.8 uF, 10 mohm, schematic with the
+extracted amplifier): the loopgain bench's deck with Mcp's copy sent to a held node and its DC
+current fed to the line by an ideal source (the line then follows no AC of the gate) gave 70.7
+degrees at 346 kHz against 67.4 at 389 kHz, so that path costs only 3.3 degrees; and the
+amplifier alone at the core's 5 mA operating point (FB 3.1 mV below VREF, VE 88 mV above VRF,
+1.44 uA of line) has a gain of 39 with 10 degrees of lag at 316 kHz and 29 at 1 MHz, as in the core,
+where the model's amplifier, fitted at balance, lags 4 degrees at 400 kHz. What is left is the
+folding nodes' lag away from balance and the line's own effect at low frequency, which the model
+has (the gain falls as the line follows the load) without the fold's rise that offsets it above the
+line's corner in the transistors. The model's counts in the test (doc/model_sweep.csv) are
+accordingly low: 18 against 31 with 40 nF, 4 against 8 with 100 nF at tt.
