@@ -3,6 +3,7 @@ swept with the loop's model across the output capacitor and its ESR, at three co
 against the transistors.
 
     python3 doc/model_sweep.py [CORES]      (make sweep-model)
+    python3 doc/model_sweep.py --map        (the map again from doc/model_sweep.csv)
 
 1. The model bench is run with COMPARE = 0 at tt, ss_cold and ff_hot (`signoff sim`): its block runs
    of the transistors at each corner fit model/ldo_loop.va, and leave the fitted cards in its folders.
@@ -183,28 +184,43 @@ def main():
           f"{np.mean(top_seconds) if top_seconds else float('nan'):.1f} s each; ratio "
           f"{(np.mean(top_seconds) / model_seconds) if top_seconds else float('nan'):.0f}")
 
-    # The map: one panel a corner, the count in each cell, green where it passes.
+    plot_map("doc/model_sweep.csv", "doc/model_sweep.png")
+
+
+def plot_map(table, picture):
+    """The map from the sweep's table: one panel a corner, the count in each cell, green where it
+    passes; the box is the specification's window, 0.8 to 1.2 uF with 10 to 300 mohm."""
+    counts = {}
+    with open(table) as handle:
+        for row in csv.DictReader(line for line in handle if not line.startswith("#")):
+            counts[(row["corner"], float(row["cout_nf"]), float(row["esr_ohm"]))] = (
+                int(row["model_count"]) if row["finished"] == "1" else None)
     figure, axes = plt.subplots(1, len(CORNERS), figsize=(12, 4.2), sharey=True)
     for axis, corner in zip(axes, CORNERS):
         grid = np.full((len(ESRS), len(CAPACITORS)), np.nan)
         for i, esr in enumerate(ESRS):
             for j, cout in enumerate(CAPACITORS):
-                count = results[(corner, cout, esr)][0]
+                count = counts[(corner, round(value(cout) * 1e9, 6), value(esr))]
                 if count is not None:
                     grid[i, j] = count <= LIMIT
-                axis.text(j, i, "x" if count is None else str(count), ha="center", va="center", fontsize=6)
-        axis.imshow(grid, cmap="RdYlGn", vmin=0, vmax=1, origin="lower", aspect="auto")
-        axis.axvspan(CAPACITORS.index("0.8u") - 0.5, CAPACITORS.index("1.2u") + 0.5, fill=False, edgecolor="k")
+                axis.text(j, i, "x" if count is None else str(count), ha="center", va="center", fontsize=7)
+        axis.imshow(grid, cmap="RdYlGn", vmin=-0.6, vmax=1.6, origin="lower", aspect="auto")
+        left, right = CAPACITORS.index("0.8u") - 0.5, CAPACITORS.index("1.2u") + 0.5
+        bottom, top = ESRS.index("10m") - 0.5, ESRS.index("0.3") + 0.5
+        axis.add_patch(plt.Rectangle((left, bottom), right - left, top - bottom, fill=False, linewidth=1.5))
         axis.set_xticks(range(len(CAPACITORS)), CAPACITORS, rotation=90, fontsize=7)
         axis.set_yticks(range(len(ESRS)), ESRS, fontsize=7)
         axis.set_title(f"{corner}: exits counted (pass <= {LIMIT})", fontsize=9)
         axis.set_xlabel("output capacitor (F)", fontsize=8)
     axes[0].set_ylabel("ESR (ohm)", fontsize=8)
-    figure.suptitle("Stability test on the loop's model (doc/model_sweep.py); box: the 0.8 to 1.2 uF window",
-                    fontsize=9)
+    figure.suptitle("Stability test on the loop's model, fitted at each corner (doc/model_sweep.py); "
+                    "box: the 0.8 to 1.2 uF, 10 to 300 mohm window", fontsize=9)
     figure.tight_layout()
-    figure.savefig("doc/model_sweep.png", dpi=90)
+    figure.savefig(picture, dpi=90)
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["--map"]:
+        plot_map("doc/model_sweep.csv", "doc/model_sweep.png")
+    else:
+        main()

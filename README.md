@@ -118,9 +118,8 @@ them: every part of an N+ area outside a well lies within 11.8 um of a contacted
 (LU.b: 20 um), and no space beside a wide line on Metal1 to Metal5 or TopMetal2 is below the kit's
 wide-line spacing.
 
-What is not met or not built is in signoff/pending, which CI prints: the PSRR stretch row (36.9 dB
-against 40), the model and its agreement row, and the
-second planted fault, which moves a figure of the model.
+What is not met is in signoff/pending, which CI prints: the PSRR stretch row (36.9 dB against 40),
+a stretch row that gates nothing.
 
 ### The loop's model
 
@@ -160,7 +159,14 @@ above the loopgain bench's (67.4 degrees at tt); doc/failures.md records what wa
 the map below), sets the transistors' counts from doc/capacitor_sweep.csv beside it, and runs the
 top bench on the transistors at the model's boundary (doc/model_boundary.csv).
 
-SWEEP_RESULTS
+On the model every part in the 0.8 to 1.2 uF, 10 to 300 mohm window counts 0 or 1 exit at all
+three corners, and parts of 80 or 100 nF and more pass. The model counts fewer exits than the
+transistors wherever both were run: at tt with 0.15 ohm, 18, 8, 5, 4 and 3 for 40, 60, 80, 100 and
+150 nF against the top bench's 31, 12, 11, 8 and 5; at the model's boundary capacitor at ss_cold and
+ff_hot with 10 mohm and 1 ohm, where the model passes with 4 or 5, the top bench counts 9 to 11 and
+fails, and one capacitor below it 10 to 16 against the model's 6 to 8. The map is a lower bound on
+the capacitor the test needs, not its boundary. In that run a point of the model took 0.31 s and a
+top-bench run 107 s, about 340 times as long.
 
 ![The test mode on the model](doc/model_sweep.png)
 
@@ -236,7 +242,11 @@ One bench at one corner, while designing:
     signoff sim signoff/ldo.toml loopgain --corner tt --at iload=0.1m,5m
 
 Longer studies are make targets whose results are committed: `make sweep-cap` runs the top bench
-over capacitors from 40 nF to 1.2 uF at tt (doc/capacitor_sweep.csv and .png). `make gds` draws the
+over capacitors from 40 nF to 1.2 uF at tt (doc/capacitor_sweep.csv and .png); `make sweep-model`
+runs the test mode on the loop's model over the capacitor and its ESR at three corners, with the top
+bench at the model's boundary (doc/model_sweep.csv and .png, doc/model_boundary.csv). After `make
+check`, `make plots` draws the datasheet's curves from the sign-off run's folders and `make
+characteristics RUN_NAME="..."` writes its table (doc/characteristics.md). `make gds` draws the
 amplifier into build/gds/ea.gds. `make flow` takes the sequencer through the stock OpenROAD flow and
 prints its figures, and `make flow-picture` then draws doc/sequencer_layout.png.
 
@@ -247,9 +257,10 @@ prints its figures, and `make flow-picture` then draws doc/sequencer_layout.png.
 | cells/ | the leaves as xschem schematics and symbols, cells/ldo_core.spice |
 | layout/ | the amplifier's layout script, its picture, the own measurement of two kit rules |
 | rtl/ | the sequencer |
+| model/ | the loop's Verilog-A model, its block-run decks, its fit and comparison bench (fit.py), its step and sweep decks |
 | flow/ | the sequencer's OpenROAD flow: configuration, SDC, hooks, run script, slack script, picture |
 | benches/ | one ngspice deck per row group, the sequencer's Icarus benches |
 | measure/ | phase margin, plateau, dropout, undershoot and ring count from the benches' data |
 | tests/ | pytest cases on typed-in waveforms and small layouts, planted faults |
 | signoff/ | the locked limits, the two configurations and the pending list |
-| doc/ | datasheet, review tables, crossings, design failures, plots and their scripts |
+| doc/ | datasheet, its characteristics table and curves, review tables, crossings, design failures, sweeps, plots and their scripts |

@@ -6,9 +6,10 @@ mode that lets a production tester find a wrong or missing output capacitor with
 measurement.
 
 Every figure below is from ngspice with the kit's models, on the schematic of every leaf with the
-error amplifier's extracted layout (capacitance only) in its place wherever a bench includes it.
-Each names its bench and corner. The other leaves are not drawn yet, and the Verilog-A model is not
-built yet.
+error amplifier's extracted layout (capacitance only) in its place wherever a bench includes it,
+unless it says that it comes from the loop's Verilog-A model (model/ldo_loop.va, fitted at each
+corner from block runs of the transistors). Each names its bench and corner. The other leaves are
+not drawn yet.
 
 ## Pins
 
@@ -41,6 +42,24 @@ the README), and 56.2 degrees or more at the ten crossings of process, supply an
 A part well outside the window rings or oscillates. The project's out-of-window part is 40 nF with
 0.15 ohm ESR (a wrong part of about one twenty-fifth of the value). Its phase margin in the same
 bench is 3.1 to 10.8 degrees at 0.1 and 2.1 mA, and the test mode must reject it.
+
+What the test mode finds, over capacitors and ESR:
+
+- On the transistors (`make sweep-cap`, the top bench at tt with 0.15 ohm, schematic with the
+  extracted amplifier, doc/capacitor_sweep.csv): 40, 60, 80 and 100 nF fail (counts 31, 12, 11, 8);
+  150 nF (count 5, LIMIT) and every larger part up to 1.2 uF pass.
+- On the model (`make sweep-model`, doc/model_sweep.csv, the map below): 15 capacitors from 40 nF to
+  2 uF, 7 ESRs from 10 mohm to 1 ohm, at tt, ss_cold and ff_hot. Every part in the window counts 0
+  or 1. The model counts fewer exits than the transistors wherever both were run: 18, 8, 5, 4 and 3
+  against 31, 12, 11, 8 and 5 for 40 to 150 nF at tt and 0.15 ohm; at the model's boundary at ss_cold
+  and ff_hot with 10 mohm and 1 ohm (60 to 100 nF, where the model passes with 4 or 5) the top bench
+  counts 9 to 11 and fails (doc/model_boundary.csv). The map is therefore a lower bound on the
+  capacitor that the test needs, not its boundary: more ESR lowers the count, as in the model, and
+  the transistors' boundary lies between 100 and 150 nF at tt.
+
+![The stability test on the model](model_sweep.png)
+
+![The stability test on the transistors at tt](capacitor_sweep.png)
 
 ## Tester procedure
 

@@ -12,7 +12,7 @@ README; other runs are named where they are given.
 | R1 | Adaptive bias: the amplifier's tails, gain-setting pair and folding sinks mirror IAD, a 10 nA floor plus a copy of Md's current (cells/ea.sch, cells/pass_stage.sch) | loopgain bench at tt, ss_cold and ff_hot in CI, and at ten crossings (doc/crossings.md); in-window parts at 0.1, 1 and 5 mA over the capacitor and ESR window, the 40 nF part at 0.1 and 2.1 mA | see the README's phase_margin and bad_cap_phase_margin rows; at the crossings (schematic) the in-window parts keep 56.2 degrees or more and the 40 nF part stays below 15 degrees |
 | R2 | Gate filter time constant near 0.2 us (cells/gate_filter.sch) | window bench with a decaying 1 MHz ring; top bench at every corner | window bench: 3 ring exits at every corner and crossing; top bench: see the README's test-mode rows |
 | R3 | Output level referenced to VRF, a replica of one Mn finger at the current of a 0.7 mA load (cells/pass_stage.sch) | accuracy bench, 20 mismatch samples at each of 3 corners, 2 supplies and 2 temperatures; offset bench, 30 samples at tt; both on the extracted amplifier | see the README's vout_low, vout_high and offset_sigma rows |
-| R4 | Model bench at tight tolerances | pytest `test_dip_of_0_4_millivolts` on the undershoot measure | passes; the model bench and its tolerance record are not built yet and are listed in signoff/pending |
+| R4 | Model bench at tight tolerances: both the core and the model run the 4.5 to 5 mA step at reltol 1e-6, vntol 1 nV and a 5 ns longest step, each from its own mean before the step (model/step.sp, model/step_model.sp) | pytest `test_dip_of_0_4_millivolts` on the undershoot measure; the model bench at the three corners; the core's step at tt run on to 100 us, and again at reltol 1e-7 (by hand, model/step.sp) | the test passes; undershoot error 0.2 to 6.7 % (the README's model table); by 15 us the core's VOUT has settled (0.334 mV, 0.335 mV at 25 to 100 us); reltol 1e-7 gives 0.3345 mV as 1e-6 does |
 | R5 | Thick-oxide PMOS input pair in the window comparator; thin-oxide devices only in its VOUT-supplied stages and in the sink's driver | lv_stress bench (benches/blocks/lv_stress.sp, typed out by lv_stress_gen.py from the built netlists): EN on, TM on, FIRE, TM off, EN off with TM high, EN on again with TM high; every pair of terminals of all 33 thin-oxide devices; row thin_oxide_stress at every corner | see the README's thin_oxide_stress row; before the row, `signoff sim` at tt, ss_cold and ff_hot (schematic, 2026-12-25) printed 1.257, 1.341 and 1.258 V |
 
 ## The plan's second review
@@ -21,9 +21,10 @@ README; other runs are named where they are given.
 |---|---|---|---|
 | P1 | The circuit fault is planted on a leaf that stays a schematic: tests/faults/pass_width.patch types the pass device 750 um wide instead of 1500 um (cells/pass_stage.sch), rebuilt with `make netlists`, aimed at the dropout row | dropout bench at ss_cold on a copy with the patch applied, by hand; the fault's own run in CI | 321 mV against 300 by hand (extracted amplifier); CI's faults check: see the README |
 | P2 | Every core figure is labelled "schematic with the extracted amplifier" | the clean-clone CI runs after the amplifier's layout key went into signoff/ldo.toml | 2f1dbaf: 32 minutes, of which the top bench's three runs with 100 pF set the end (the README, "Where CI's time goes"); 5dafc32, with the tester's clock still an ngspice source: 55 minutes |
+| P3 | The model's bias line is a node of its own, its diode and its filter capacitor fitted from a step of the line's current in the amplifier's block run (model/blocks/ea_ac.sp; 8.3 to 8.8 pF at the three corners); the gate's capacitance is fitted with the test mode on and off, and the gate filter's own cell hangs on the model's gate in the test-mode runs | the model bench at tt, ss_cold and ff_hot (`signoff sim`, by hand); `make sweep-model`: the model over 15 capacitors and 7 ESRs at the three corners, and the top bench on the transistors at the model's boundary capacitor and the one below it, at ss_cold and ff_hot with 10 mohm and 1 ohm (doc/model_sweep.csv, doc/model_boundary.csv) | at the model's boundary the transistors count 9 to 11 where the model counts 4 or 5, and 10 to 16 where it counts 6 to 8: the transistors fail all eight; at tt with 0.15 ohm the model counts 18, 8, 5, 4, 3 with 40, 60, 80, 100, 150 nF where the top bench counts 31, 12, 11, 8, 5. The map marks where the model passes, a lower bound on the capacitor the test needs, not the boundary: the transistors' boundary lies between 100 and 150 nF at tt |
 | P4 | No test-mode duration bounds the stress of a missing capacitor, so the tester checks the capacitor before EN: 2 uA into VOUT with EN low, a rise under 10 mV in 20 us passes (doc/datasheet.md, step 1) | lv_stress bench with 100 pF at three corners (schematic, by hand); continuity bench and its rows continuity_with_capacitor and continuity_without_capacitor at every corner | 100 pF: 1.80 V (tt) and 2.07 V (ff_hot) across the comparator's second-stage tail XT2L, against 1.65 V, so the part must never be enabled without its capacitor; continuity: 0.03 to 0.05 mV with 0.8 and 1.2 uF, 158 to 165 mV with 100 pF (schematic, by hand, tt, ss_cold, ff_hot) |
+| P5 | The planted fault types Md as one 7.5 um finger, the width of one of its two, instead of 15 um (tests/faults/md_half_width.patch on cells/pass_stage.sch, rebuilt with `make netlists`): K becomes 200 and the gate pole falls while the crossover stays. It is aimed at the project's row gate_pole_ratio (model bench with COMPARE = 0: block runs and the model's AC only, no transient of the core), bounded below at 33 | the model bench at the three corners on a copy with the patch, by hand; the fault's own run in CI | the ratio fell from 38.3, 42.3 and 49.3 to 22.1, 24.3 and 28.5 at ss_cold, tt and ff_hot, below 33 at every corner |
 
-P3 and P5 concern the model, which is not built yet.
 
 ## Design review of the schematic
 
