@@ -2,8 +2,9 @@
 * model's gate, G and GF written for the window count
 * The model's gate carries the test mode's comparator inputs (its fit with TM high); the step rises
 * in 70 ns, as the step sink's does (step_sink bench: 62 to 79 ns). FIRE at 2 us, and the count runs
-* for the sequencer's 200 us; the run ends 1 us later, before FIRE would fall. A 10 ns longest step:
-* with 20 ns the 40 nF part at 30 mohm stopped with "timestep too small" at 202.04 us, in its ring.
+* for the sequencer's 200 us; the run ends 1 us later, before FIRE would fall. A 5 ns longest step:
+* with 20 ns the 40 nF part at 30 mohm stopped with "timestep too small" in its ring at tt, with 10 ns
+* at ss_cold.
 .include header.spice
 .include cells.spice
 .include ldo_model_tm.spice
@@ -23,7 +24,7 @@ Istep vout 0 pwl(0 0 2u 0 2.07u 2m)
 set num_threads=1
 set wr_singlescale
 save g gf vout
-tran 10n 203u 0 10n
+tran 5n 203u 0 5n
 wrdata sweep.dat v(g) v(gf) v(vout)
 .endc
 .end
