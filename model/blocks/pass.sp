@@ -3,8 +3,8 @@
 * VE gives Mp's and Mn's laws, the copy into the bias line and the replica's level; AC from VE to G
 * at each VE gives the gate pole, with the test mode on (the window comparator's inputs on G) and
 * off. The gate filter is left off G here: the model's decks hang the filter's own cell on the
-* model's gate, so its RC stays an RC rather than a capacitance fitted at one frequency. The
-* comparator's GF input sees a copy of G from an ideal buffer, so that it loads the gate's copy only.
+* model's gate, so its RC stays an RC rather than a capacitance fitted at one frequency. Both of the
+* comparator's inputs are on G, so that its GF input's few tens of fF count as the gate's too.
 .include header.spice
 .include cells.spice
 Vin vin 0 {vdd}
@@ -19,8 +19,7 @@ Viad iad 0 0.62
 Vve ve 0 0.6 ac 1
 xbias vin 0 ibias en tm env enb ifl icl vrf iwc isk imt iml bias
 xpass vin 0 ve g vout iad icl vrf env enb pass_stage
-Egf gf 0 g 0 1
-xwin vin vlog 0 g gf vref iwc tm hi lo window_comp
+xwin vin vlog 0 g g vref iwc tm hi lo window_comp
 .option rshunt=1e12
 .control
 set num_threads=1
