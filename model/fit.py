@@ -177,8 +177,8 @@ def fit(folder, vdd, temp):
 
     # Gate capacitance from the gate pole, C_G = gm(Md) / (2 pi f_pole), at each VE whose pass
     # current is in range; C_G moves with Mp's inversion and, in test mode, with the comparator's
-    # input, so it is a quadratic in the gate drive, cg0 + cg1 (vsg - vg0) + cg2 (vsg - vg0)^2,
-    # held at its end values outside the fitted drives.
+    # inputs, so it is a cubic in the gate drive, cg0 + cg1 x + cg2 x^2 + cg3 x^3 with
+    # x = vsg - vg0, held at its end values outside the fitted drives.
     for tm in (1, 0):
         points = np.loadtxt(Path(folder, f"pass_ac_tm{tm}.op"), ndmin=2)
         runs = blocks(table(folder, f"pass_ac_tm{tm}.dat", 3), 121)
@@ -196,9 +196,10 @@ def fit(folder, vdd, temp):
             raise FitError(f"pass_ac_tm{tm}: only {len(values)} gate poles in range")
         drives, values = np.array(drives), np.array(values)
         p["vg0"], p["vglo"], p["vghi"] = 0.7, float(drives.min()), float(drives.max())
-        c2, c1, c0 = np.polyfit(drives - p["vg0"], values, 2)
-        p[f"cg0_tm{tm}"], p[f"cg1_tm{tm}"], p[f"cg2_tm{tm}"] = float(c0), float(c1), float(c2)
-        error = np.polyval([c2, c1, c0], drives - p["vg0"]) / values - 1
+        c3, c2, c1, c0 = np.polyfit(drives - p["vg0"], values, 3)
+        for index, coefficient in enumerate((c0, c1, c2, c3)):
+            p[f"cg{index}_tm{tm}"] = float(coefficient)
+        error = np.polyval([c3, c2, c1, c0], drives - p["vg0"]) / values - 1
         report[f"fit_cg_tm{tm}_pct"] = float(100 * np.max(np.abs(error)))
         if report[f"fit_cg_tm{tm}_pct"] > 100 * FIT_TOLERANCE:
             raise FitError(f"the gate capacitance, test mode {tm}: worst error {report[f'fit_cg_tm{tm}_pct']:.1f} %")
@@ -362,7 +363,7 @@ def model_card(p, tm):
     names = ["ut", "isp", "vtp", "np", "lam", "vsd0", "k", "vg0", "vglo", "vghi", "isn", "vtn", "nn", "ifl", "acp", "bcp",
              "isb", "vtb", "nb", "cb", "ai0", "eai", "wi0", "ewi", "aj0", "eaj", "wj0", "ewj", "vrf", "vos", "ce", "fx0", "ex", "r1", "r2", "cbyp", "cin"]
     values = " ".join(f"{name}={p[name]:.6g}" for name in names)
-    gate = " ".join(f"cg{i}={p[f'cg{i}_tm{tm}']:.6g}" for i in range(3))
+    gate = " ".join(f"cg{i}={p[f'cg{i}_tm{tm}']:.6g}" for i in range(4))
     return f".model ldo ldo_loop cout={{cout}} esr={{esr}} {gate} {values}\n"
 
 
@@ -404,7 +405,7 @@ def main():
     pm, fc = phase_margin(frequencies, gains), crossover(frequencies, gains)
     (gate,) = np.loadtxt(Path(folder, "loop.op"), ndmin=1)
     drive = min(max(vdd - gate, p["vglo"]), p["vghi"]) - p["vg0"]
-    cg = p["cg0_tm1"] + p["cg1_tm1"] * drive + p["cg2_tm1"] * drive ** 2
+    cg = p["cg0_tm1"] + p["cg1_tm1"] * drive + p["cg2_tm1"] * drive ** 2 + p["cg3_tm1"] * drive ** 3
     gate_pole = ekv_slope(vdd - gate, p["isp"], p["vtp"], p["np"], p["ut"]) / K / (2 * math.pi * cg)
     print(f"model_pm_deg = {pm:.3f}")
     print(f"model_crossover_khz = {fc / 1e3:.3f}")

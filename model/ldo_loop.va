@@ -32,8 +32,9 @@ module ldo_loop(vin, vss, vref, vout, g, ve, iad, fbx, fby);
     parameter real vsd0 = 0.5;                      // Mp: source-drain voltage of the fit
     parameter real k = 100 from (0:inf);            // mirror ratio Md to Mp
     parameter real cg0 = 3e-12 from (0:inf);        // gate capacitance with its loads at vg0,
-    parameter real cg1 = 0;                         // its slope and curvature in the gate drive,
+    parameter real cg1 = 0;                         // its cubic's coefficients in the gate drive,
     parameter real cg2 = 0;                         // held at its end values beyond vglo, vghi
+    parameter real cg3 = 0;
     parameter real vg0 = 0.7;
     parameter real vglo = 0.5;
     parameter real vghi = 1.0;
@@ -75,23 +76,20 @@ module ldo_loop(vin, vss, vref, vout, g, ve, iad, fbx, fby);
 
     real ipass, ib, icopy, ai, wi, aj, wj;
 
-    // The gate's charge: the integral of cg0 + cg1 x + cg2 x^2, x = v - vg0, with the capacitance
-    // held at its end values outside vglo to vghi.
+    // The gate's charge: the integral of cg0 + cg1 x + cg2 x^2 + cg3 x^3, x = v - vg0, with the
+    // capacitance held at its end values outside vglo to vghi.
     analog function real gate_charge;
-        input v, c0, c1, c2, v0, vlo, vhi;
-        real v, c0, c1, c2, v0, vlo, vhi, x, xl, xh;
+        input v, c0, c1, c2, c3, v0, vlo, vhi;
+        real v, c0, c1, c2, c3, v0, vlo, vhi, x, xe;
         begin
-            xl = vlo - v0;
-            xh = vhi - v0;
             x = v - v0;
-            if (x < xl)
-                gate_charge = c0 * xl + c1 * xl * xl / 2 + c2 * xl * xl * xl / 3
-                              + (c0 + c1 * xl + c2 * xl * xl) * (x - xl);
-            else if (x > xh)
-                gate_charge = c0 * xh + c1 * xh * xh / 2 + c2 * xh * xh * xh / 3
-                              + (c0 + c1 * xh + c2 * xh * xh) * (x - xh);
-            else
-                gate_charge = c0 * x + c1 * x * x / 2 + c2 * x * x * x / 3;
+            xe = x;
+            if (x < vlo - v0)
+                xe = vlo - v0;
+            else if (x > vhi - v0)
+                xe = vhi - v0;
+            gate_charge = c0 * xe + c1 * xe * xe / 2 + c2 * xe * xe * xe / 3 + c3 * xe * xe * xe * xe / 4
+                          + (c0 + c1 * xe + c2 * xe * xe + c3 * xe * xe * xe) * (x - xe);
         end
     endfunction
 
@@ -111,7 +109,7 @@ module ldo_loop(vin, vss, vref, vout, g, ve, iad, fbx, fby);
         // Mp's current at its gate drive; Md carries 1/K of it, Mn pulls its own from the gate.
         ipass = ekv(V(vin, g), isp, vtp, np, ut);
         I(vin, vout) <+ ipass * (1 + lam * (V(vin, vout) - vsd0));
-        I(vin, g) <+ ipass / k + ddt(gate_charge(V(vin, g), cg0, cg1, cg2, vg0, vglo, vghi));
+        I(vin, g) <+ ipass / k + ddt(gate_charge(V(vin, g), cg0, cg1, cg2, cg3, vg0, vglo, vghi));
         I(g, vss) <+ ekv(V(ve, vss), isn, vtn, nn, ut);
 
         // The bias line: floor plus a copy of Md, into its diode and its filter capacitor.

@@ -126,7 +126,7 @@ a stretch row that gates nothing.
 model/ldo_loop.va is the regulator's loop as plain branch equations, compiled by OpenVAF (`make
 model`, into build/model/): the output capacitor with its ESR; the pass device, its diode Md and
 the transconductor Mn as EKV laws of their gate drives, so that every gain and pole follows the
-instantaneous current; the gate's capacitance as a quadratic in its drive, with and without the
+instantaneous current; the gate's capacitance as a cubic in its drive, with and without the
 test mode's loads; the amplifier as two tanh pairs whose amplitudes and widths are powers of its
 bias line's current, with its output capacitance and two lags for its folding nodes; the bias line
 as a node of its own, its diode and 8.6 pF of filter (a state, not a function of the pass current);
@@ -161,12 +161,13 @@ top bench on the transistors at the model's boundary (doc/model_boundary.csv).
 
 On the model every part in the 0.8 to 1.2 uF, 10 to 300 mohm window counts 0 or 1 exit at all
 three corners, and parts of 80 or 100 nF and more pass. The model counts fewer exits than the
-transistors wherever both were run: at tt with 0.15 ohm, 18, 8, 5, 4 and 3 for 40, 60, 80, 100 and
+transistors wherever both were run: at tt with 0.15 ohm, 25, 8, 5, 4 and 3 for 40, 60, 80, 100 and
 150 nF against the top bench's 31, 12, 11, 8 and 5; at the model's boundary capacitor at ss_cold and
 ff_hot with 10 mohm and 1 ohm, where the model passes with 4 or 5, the top bench counts 9 to 11 and
 fails, and one capacitor below it 10 to 16 against the model's 6 to 8. The map is a lower bound on
-the capacitor the test needs, not its boundary. In that run a point of the model took 0.31 s and a
-top-bench run 107 s, about 340 times as long.
+the capacitor the test needs, not its boundary. In that run a point of the model took 0.83 s and a
+top-bench run 109 s, about 130 times as long. Two of the model's 315 runs stopped with "timestep too
+small" in the 40 nF part's ring (tt, 30 and 100 mohm) and are written down as such in the table.
 
 ![The test mode on the model](doc/model_sweep.png)
 

@@ -50,7 +50,7 @@ What the test mode finds, over capacitors and ESR:
   150 nF (count 5, LIMIT) and every larger part up to 1.2 uF pass.
 - On the model (`make sweep-model`, doc/model_sweep.csv, the map below): 15 capacitors from 40 nF to
   2 uF, 7 ESRs from 10 mohm to 1 ohm, at tt, ss_cold and ff_hot. Every part in the window counts 0
-  or 1. The model counts fewer exits than the transistors wherever both were run: 18, 8, 5, 4 and 3
+  or 1. The model counts fewer exits than the transistors wherever both were run: 25, 8, 5, 4 and 3
   against 31, 12, 11, 8 and 5 for 40 to 150 nF at tt and 0.15 ohm; at the model's boundary at ss_cold
   and ff_hot with 10 mohm and 1 ohm (60 to 100 nF, where the model passes with 4 or 5) the top bench
   counts 9 to 11 and fails (doc/model_boundary.csv). The map is therefore a lower bound on the
