@@ -217,8 +217,8 @@ def fit(folder, vdd, temp):
         raise FitError("ea_dc: runs and line currents differ in number")
 
     # Each pair is a tanh: the input pair's (ai, wi) with VE held at VRF's level, the gain-setting
-    # pair's (aj, wj) with FB held at VREF, each over +-60 and +-150 mV about its balance. Both
-    # amplitude and width follow the line current as powers of it (weak to moderate inversion).
+    # pair's (aj, wj) with FB held at VREF over +-150 mV about its balance. Both amplitude and
+    # width follow the line current as powers of it (weak to moderate inversion).
     fits = {name: [] for name in ("ai", "wi", "vos", "aj", "wj", "voj")}
     worst = 0.0
     for (il, vr), fb_run, ve_run in zip(currents, fb_runs, ve_runs):
@@ -228,10 +228,9 @@ def fit(folder, vdd, temp):
         x, y = fb_run[:, 0], fb_run[:, 1] / il
         amplitude = (np.interp(0.56, x, y) - np.interp(0.64, x, y)) / 2
         near = np.abs(x - 0.6) < 0.008
-        width = least_squares(lambda q: amplitude * np.tanh((0.6 - x[near] - q[1]) / q[0]) - y[near],
+        first = least_squares(lambda q: amplitude * np.tanh((0.6 - x[near] - q[1]) / q[0]) - y[near],
                               [0.01, 0], bounds=([0.001, -0.02], [0.3, 0.02]))
-        first = width
-        first.x = np.array([amplitude, width.x[0], width.x[1]])
+        first.x = np.array([amplitude, first.x[0], first.x[1]])
         x, y = ve_run[:, 0], ve_run[:, 1] / il
         near = np.abs(x - vr) < 0.15
         second = least_squares(lambda q: -q[0] * np.tanh((x[near] - vr - q[2]) / q[1]) - y[near],
