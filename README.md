@@ -60,14 +60,16 @@ core simulates its extracted netlist.
 
 ## Results
 
-Every figure is from ngspice with the kit's models, from `bash .ci/run` on a clean clone of commit
-2f1dbaf (2026-12-25, 8 cores, 32 minutes), whose `signoff run signoff/ldo.toml` ended SIGNOFF
-OPEN and `signoff run signoff/ea.toml` SIGNOFF PASS. Each is the worst over the row's conditions at
-tt, ss_cold (ss, 1.6 V, −20 C) and ff_hot (ff, 1.8 V, 110 C), some rows also at 110 C and 1.6 V,
-−20 C and 1.8 V. Where a bench includes the error amplifier (every row marked "ext."), it
-simulates the amplifier's extracted layout (capacitance only) with the schematic of every other
-leaf; the window, step-sink and monitor benches are the schematics of their leaves alone. No other
-leaf is drawn, and the model is not built, so no figure comes from either.
+Every figure is from `bash .ci/run` on a clean clone of commit e72f4fe (2026-12-25, 8 cores,
+38 minutes, with `make sweep-model` running beside it at the lowest priority on two cores), whose
+`signoff run signoff/ldo.toml` and `signoff run signoff/ea.toml` both ended SIGNOFF PASS. Each is
+the worst over the row's conditions at tt, ss_cold (ss, 1.6 V, −20 C) and ff_hot (ff, 1.8 V, 110 C),
+some rows also at 110 C and 1.6 V, −20 C and 1.8 V. Where a bench includes the error amplifier
+(every row marked "ext."), ngspice simulates the amplifier's extracted layout (capacitance only)
+with the schematic of every other leaf; the window, step-sink and monitor benches are the schematics
+of their leaves alone. Rows marked "model" come from the loop's Verilog-A model, fitted at the
+corner from block runs of the transistors (below). No other leaf is drawn. doc/characteristics.md
+has every row with its typical value, generated from the same run.
 
 | row | specification | worst figure | where |
 |---|---|---|---|
@@ -90,6 +92,7 @@ leaf is drawn, and the model is not built, so no figure comes from either.
 | startup_peak (ext.) | ≤ 1.32 V | 1.2065 V | ff_hot, 0.8 uF |
 | testmode_passes, testmode_count (ext.) | pass, count error ≤ 1 | pass, count 0 or 1, error 0 | all corners, 0.8 and 1.2 uF, 10 and 300 mohm |
 | testmode_fails_bad_cap, testmode_count_bad_cap (ext.) | fail, count error ≤ 1 | fail, count 31, error 0 | all corners, 40 nF |
+| model_agreement (model against ext.) | ≤ 20 % | 6.7 % (1.7 to 6.7 %) | tt, 0.8 uF; 0.8 and 1.2 uF at every corner |
 | sequencer_bench, sequencer_reset | 0 | 0 | Icarus |
 | flow_routed | 0 violations after detailed routing | 0 | the stock OpenROAD flow, below |
 | flow_slack_slow, flow_slack_fast | ≥ 0 ns, worst setup or hold, 5 % derate | 0.290 ns, 0.123 ns (hold) | slow and fast Liberty, below |
@@ -111,6 +114,13 @@ The project's own rows, in signoff/ldo.toml:
 | no_capacitor_never_passes (ext.) | no latched pass with 100 pF | no DONE, no pass | all corners |
 | spread_good_count (ext.) | ≤ LIMIT − 2 = 3 exits at 7 mV edges, 2.5 mA | 2 | tt and ss_cold, 0.8 uF, 10 mohm |
 | spread_bad_count (ext.) | ≥ LIMIT + 2 = 7 exits at 13 mV edges, 1.5 mA | 27 | ff_hot, 40 nF |
+| gate_pole_ratio (model) | ≥ 29 | 33.4 (33.4 to 42.6) | ss_cold, 5 mA, 0.8 uF, 10 mohm |
+
+Four planted faults are caught in the same run: the sequencer's count wrapping (tests/faults/
+count_wraps.patch, the sequencer bench), the pass device at half its width (pass_width.patch, the
+dropout row), the diode Md at half its width (md_half_width.patch, the gate_pole_ratio row on the
+model) and one unit of the drawn amplifier's folding sinks strapped to the wrong sink
+(ea_sink_strap.patch, its LVS, in signoff/ea.toml).
 
 The drawn amplifier (signoff/ea.toml) also passes DRC and LVS (30 devices and 7 ports match), and
 the project's own reading of two kit rules (layout/rules.py), stricter than the kit's deck reads
@@ -141,18 +151,18 @@ line's current) and the divider with the amplifier on its tap (div.sp), all on t
 with the extracted amplifier; model/fit.py fits the parameters (numpy, scipy) and refuses any fit
 worse than its bound. It then prints the model's own figures at 5 mA, 0.8 uF and 10 mohm (model/loop.sp)
 and, with COMPARE = 1, runs the whole core (model/step.sp) and the model (model/step_model.sp) on a
-4.5 to 5 mA step with 100 ns edges at reltol 1e-6. By hand (`signoff sim`, 2026-12-25, the commits
-that added the model and its folding lags):
+4.5 to 5 mA step with 100 ns edges at reltol 1e-6. In the clean-clone CI run of e72f4fe (the model's
+phase margin and gate pole with the test mode's loads, at 5 mA, 0.8 uF and 10 mohm):
 
 | corner | undershoot, transistors | model | error | model's phase margin | gate pole / crossover |
 |---|---|---|---|---|---|
-| tt | 0.3345 mV | 0.3121 mV | 6.7 % | 81.0 degrees | 42.3 |
-| ss_cold | 0.288 mV | 0.271 mV | 5.9 % | 80.3 degrees | 38.2 |
-| ff_hot | 0.4071 mV | 0.4079 mV | 0.2 % | 82.7 degrees | 49.6 |
+| tt | 0.3345 mV | 0.3121 mV | 6.7 % | 80.8 degrees | 37.3 |
+| ss_cold | 0.2879 mV | 0.2709 mV | 5.9 % | 80.1 degrees | 33.4 |
+| ff_hot | 0.4071 mV | 0.4001 mV | 1.7 % | 82.3 degrees | 42.6 |
 
 The step is overdamped, so the undershoot is almost all the load regulation between 4.5 and 5 mA,
 and 0.8 and 1.2 uF give the same figures. The model's phase margin at 5 mA is 10 to 16 degrees
-above the loopgain bench's (67.4 degrees at tt); doc/failures.md records what was found and tried.
+above the loopgain bench's (64.5 to 70.7 degrees); doc/failures.md records what was found and tried.
 
 `make sweep-model` (doc/model_sweep.py) runs the test mode on the model over 15 capacitors from
 40 nF to 2 uF and 7 ESRs from 10 mohm to 1 ohm at tt, ss_cold and ff_hot (doc/model_sweep.csv and
@@ -160,14 +170,17 @@ the map below), sets the transistors' counts from doc/capacitor_sweep.csv beside
 top bench on the transistors at the model's boundary (doc/model_boundary.csv).
 
 On the model every part in the 0.8 to 1.2 uF, 10 to 300 mohm window counts 0 or 1 exit at all
-three corners, and parts of 80 or 100 nF and more pass. The model counts fewer exits than the
-transistors wherever both were run: at tt with 0.15 ohm, 25, 8, 5, 4 and 3 for 40, 60, 80, 100 and
+three corners, and every part from 60 to 100 nF up passes (60 nF with 1 ohm, 100 nF with 10 mohm at
+tt and ss_cold). The model counts fewer exits than the
+transistors wherever both were run: at tt with 0.15 ohm, 24, 8, 5, 4 and 3 for 40, 60, 80, 100 and
 150 nF against the top bench's 31, 12, 11, 8 and 5; at the model's boundary capacitor at ss_cold and
 ff_hot with 10 mohm and 1 ohm, where the model passes with 4 or 5, the top bench counts 9 to 11 and
 fails, and one capacitor below it 10 to 16 against the model's 6 to 8. The map is a lower bound on
-the capacitor the test needs, not its boundary. In that run a point of the model took 0.83 s and a
-top-bench run 109 s, about 130 times as long. Two of the model's 315 runs stopped with "timestep too
-small" in the 40 nF part's ring (tt, 30 and 100 mohm) and are written down as such in the table.
+the capacitor the test needs, not its boundary. In that run, made beside the clean-clone CI run of
+e72f4fe at the lowest priority on two cores, a point of the model took 0.80 s and a
+top-bench run 116 s, about 145 times as long. Two of the model's 315 runs stopped with "timestep too
+small" in the 40 nF part's ring (tt with 30 mohm, ss_cold with 100 mohm) and are written down as such
+in the table.
 
 ![The test mode on the model](doc/model_sweep.png)
 
@@ -208,15 +221,18 @@ whole script; three runs gave the same figures. The picture is from `make flow-p
 
 ### Where CI's time goes
 
-32 minutes in all on 8 cores (1,963 s), of which the regulator's sign-off took 31.5 minutes
-(1,892 s); set-up, tests and the amplifier's own sign-off took the other 71 s. Its benches ran 454 ngspice runs, which took, summed
-over the cores: the top bench's 36 runs 6,850 s, of which the three with 100 pF, whose loop
-oscillates for the whole run, took 866 to 1,132 s each and set the end of the run, the runs with
-the 40 nF part 135 to 490 s and the others 81 to 92 s; the load-step bench 1,190 s; the window bench
-1,170 s; the 240 accuracy runs 820 s; loop gain 620 s; the rest under 300 s each. `make sweep-cap`
-ran beside it at the lowest priority. Before the tester's clock moved into the sequencer's Verilog
-wrapper, each top run took about 530 s and the clean-clone CI
-run of 5dafc32 took 55 minutes.
+38 minutes in all on 8 cores (2,284 s) for e72f4fe, of which the regulator's spec check took
+2,064 s and its three faults 197 s, with `make sweep-model` beside it. The split below is from the
+clean-clone run of 2f1dbaf (32 minutes, 1,963 s; the regulator's sign-off 1,892 s; set-up, tests and
+the amplifier's own sign-off the other 71 s), before the model and flow benches came in: 454 ngspice
+runs, which took, summed over the cores: the top bench's 36 runs 6,850 s, of which the three with
+100 pF, whose loop oscillates for the whole run, took 866 to 1,132 s each and set the end of the
+run, the runs with the 40 nF part 135 to 490 s and the others 81 to 92 s; the load-step bench
+1,190 s; the window bench 1,170 s; the 240 accuracy runs 820 s; loop gain 620 s; the rest under
+300 s each. The model bench adds six runs of about 2 to 3 minutes and its fault and gate-pole row six
+more of about a minute and a half; the flow bench about a minute. Before the tester's clock moved
+into the sequencer's Verilog wrapper, each top run took about 530 s and the clean-clone CI run of
+5dafc32 took 55 minutes.
 
 ![VOUT and G in the top bench at tt](doc/top_tt.png)
 

@@ -50,7 +50,7 @@ What the test mode finds, over capacitors and ESR:
   150 nF (count 5, LIMIT) and every larger part up to 1.2 uF pass.
 - On the model (`make sweep-model`, doc/model_sweep.csv, the map below): 15 capacitors from 40 nF to
   2 uF, 7 ESRs from 10 mohm to 1 ohm, at tt, ss_cold and ff_hot. Every part in the window counts 0
-  or 1. The model counts fewer exits than the transistors wherever both were run: 25, 8, 5, 4 and 3
+  or 1. The model counts fewer exits than the transistors wherever both were run: 24, 8, 5, 4 and 3
   against 31, 12, 11, 8 and 5 for 40 to 150 nF at tt and 0.15 ohm; at the model's boundary at ss_cold
   and ff_hot with 10 mohm and 1 ohm (60 to 100 nF, where the model passes with 4 or 5) the top bench
   counts 9 to 11 and fails (doc/model_boundary.csv). The map is therefore a lower bound on the
@@ -105,19 +105,18 @@ the run holds no value for is listed as not run.
 
 Each curve is at tt, ss_cold and ff_hot, on the schematic with the extracted error amplifier.
 doc/plot_curves.py draws them from the run folders of a sign-off run (`make plots` after
-`make check`). The PNGs here are made by doc/plot_curves.py from `signoff sim` runs of commit
-ea9c21c, with the other row parameters pinned as each line says (`--samples 0 -j 2`).
+`make check`). The PNGs here are made by `make plots` from the run folders of the clean-clone CI run
+of e72f4fe (2026-12-25), at the conditions that each line names.
 
 ![Loop gain and phase](curve_loopgain.png)
 
-Loop gain at 0.1 and 5 mA with 0.8 uF and 10 mohm, loopgain bench (`--at iload=0.1m,5m --at
-cout=0.8u --at esr=10m --at badcap=0`): crossover 12 to 16 kHz at 0.1 mA and 317 to 425 kHz at
+Loop gain at 0.1 and 5 mA with 0.8 uF and 10 mohm, loopgain bench: crossover 12 to 16 kHz at 0.1 mA and 317 to 425 kHz at
 5 mA, phase margin 64.5 to 70.7 degrees.
 
 ![Load regulation](curve_loadreg.png)
 
-VOUT against the load, the loadstep bench's DC sweep of the load after its transient (`--at
-cout=0.8u --at esr=10m --at badcap=0`): 1.2035 to 1.2065 V at 0.1 mA, 9.1 to 14.1 mV lower at 5 mA.
+VOUT against the load, the loadstep bench's DC sweep of the load after its transient, in its runs
+with 0.8 uF and 10 mohm: 1.2035 to 1.2065 V at 0.1 mA, 9.1 to 14.1 mV lower at 5 mA.
 
 ![Load step](curve_loadstep.png)
 
@@ -126,10 +125,9 @@ The 0.1 to 5 mA step in 100 ns with 0.8 uF and 10 mohm, loadstep bench, the same
 
 ![Start-up](curve_startup.png)
 
-Start-up from EN rising into 240 ohm with 0.8 uF and 10 mohm, startup bench (`--at iload=5m --at
-cout=0.8u --at esr=10m`): within 2 % after 61.7 to 70.5 us.
+Start-up from EN rising into 240 ohm with 0.8 uF and 10 mohm, startup bench: within 2 % after 61.7 to 70.5 us.
 
 ![Supply rejection](curve_psrr.png)
 
-Supply rejection at 5 mA with the bench's 1 uF and 0.1 ohm, psrr bench (`--at iload=5m`): 36.9 to
+Supply rejection at 5 mA with the bench's 1 uF and 0.1 ohm, psrr bench: 36.9 to
 37.1 dB at 100 kHz, the stretch row's point, and 27.8 dB at least, at 447 kHz.

@@ -441,4 +441,4 @@ where the model's amplifier, fitted at balance, lags 4 degrees at 400 kHz. What 
 folding nodes' lag away from balance and the line's own effect at low frequency, which the model
 has (the gain falls as the line follows the load) without the fold's rise that offsets it above the
 line's corner in the transistors. The model's counts in the test (doc/model_sweep.csv) are
-accordingly low: 25 against 31 with 40 nF, 4 against 8 with 100 nF at tt (`make sweep-model`).
+accordingly low: 24 against 31 with 40 nF, 4 against 8 with 100 nF at tt (`make sweep-model`).

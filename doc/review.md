@@ -21,7 +21,7 @@ README; other runs are named where they are given.
 |---|---|---|---|
 | P1 | The circuit fault is planted on a leaf that stays a schematic: tests/faults/pass_width.patch types the pass device 750 um wide instead of 1500 um (cells/pass_stage.sch), rebuilt with `make netlists`, aimed at the dropout row | dropout bench at ss_cold on a copy with the patch applied, by hand; the fault's own run in CI | 321 mV against 300 by hand (extracted amplifier); CI's faults check: see the README |
 | P2 | Every core figure is labelled "schematic with the extracted amplifier" | the clean-clone CI runs after the amplifier's layout key went into signoff/ldo.toml | 2f1dbaf: 32 minutes, of which the top bench's three runs with 100 pF set the end (the README, "Where CI's time goes"); 5dafc32, with the tester's clock still an ngspice source: 55 minutes |
-| P3 | The model's bias line is a node of its own, its diode and its filter capacitor fitted from a step of the line's current in the amplifier's block run (model/blocks/ea_ac.sp; 8.3 to 8.8 pF at the three corners); the gate's capacitance is fitted with the test mode on and off, and the gate filter's own cell hangs on the model's gate in the test-mode runs | the model bench at tt, ss_cold and ff_hot (`signoff sim`, by hand); `make sweep-model`: the model over 15 capacitors and 7 ESRs at the three corners, and the top bench on the transistors at the model's boundary capacitor and the one below it, at ss_cold and ff_hot with 10 mohm and 1 ohm (doc/model_sweep.csv, doc/model_boundary.csv) | at the model's boundary the transistors count 9 to 11 where the model counts 4 or 5, and 10 to 16 where it counts 6 to 8: the transistors fail all eight; at tt with 0.15 ohm the model counts 25, 8, 5, 4, 3 with 40, 60, 80, 100, 150 nF where the top bench counts 31, 12, 11, 8, 5. The map marks where the model passes, a lower bound on the capacitor the test needs, not the boundary: the transistors' boundary lies between 100 and 150 nF at tt |
+| P3 | The model's bias line is a node of its own, its diode and its filter capacitor fitted from a step of the line's current in the amplifier's block run (model/blocks/ea_ac.sp; 8.3 to 8.8 pF at the three corners); the gate's capacitance is fitted with the test mode on and off, and the gate filter's own cell hangs on the model's gate in the test-mode runs | the model bench at tt, ss_cold and ff_hot (`signoff sim`, by hand); `make sweep-model`: the model over 15 capacitors and 7 ESRs at the three corners, and the top bench on the transistors at the model's boundary capacitor and the one below it, at ss_cold and ff_hot with 10 mohm and 1 ohm (doc/model_sweep.csv, doc/model_boundary.csv) | at the model's boundary the transistors count 9 to 11 where the model counts 4 or 5, and 10 to 16 where it counts 6 to 8: the transistors fail all eight; at tt with 0.15 ohm the model counts 24, 8, 5, 4, 3 with 40, 60, 80, 100, 150 nF where the top bench counts 31, 12, 11, 8, 5. The map marks where the model passes, a lower bound on the capacitor the test needs, not the boundary: the transistors' boundary lies between 100 and 150 nF at tt |
 | P4 | No test-mode duration bounds the stress of a missing capacitor, so the tester checks the capacitor before EN: 2 uA into VOUT with EN low, a rise under 10 mV in 20 us passes (doc/datasheet.md, step 1) | lv_stress bench with 100 pF at three corners (schematic, by hand); continuity bench and its rows continuity_with_capacitor and continuity_without_capacitor at every corner | 100 pF: 1.80 V (tt) and 2.07 V (ff_hot) across the comparator's second-stage tail XT2L, against 1.65 V, so the part must never be enabled without its capacitor; continuity: 0.03 to 0.05 mV with 0.8 and 1.2 uF, 158 to 165 mV with 100 pF (schematic, by hand, tt, ss_cold, ff_hot) |
 | P5 | The planted fault types Md as one 7.5 um finger, the width of one of its two, instead of 15 um (tests/faults/md_half_width.patch on cells/pass_stage.sch, rebuilt with `make netlists`): K becomes 200 and the gate pole falls while the crossover stays. It is aimed at the project's row gate_pole_ratio (model bench with COMPARE = 0: block runs and the model's AC only, no transient of the core), bounded below at 29 | the model bench at the three corners on a copy with the patch, by hand; the fault's own run in CI | the ratio fell from 33.4, 37.3 and 42.6 to 20.2, 22.1 and 25.5 at ss_cold, tt and ff_hot, below 29 at every corner |
 
