@@ -31,6 +31,22 @@ With EN low the regulator draws 2.3 nA from VIN at tt (1.8 nA at ss_cold, 69 nA 
 besides the 1 uA that IBIAS sinks (lv_stress bench, schematic, 1 uF). With EN high, no load and TM
 low it draws 9.7 uA at tt (iq bench).
 
+## Operating conditions
+
+| condition | range |
+|---|---|
+| VIN | 1.6 to 1.8 V |
+| junction temperature | −20 to 110 C |
+| load current | 0.1 to 5 mA |
+| output capacitor | 0.8 to 1.2 uF ceramic (1 uF ±20 %), ESR 10 to 300 mohm |
+| VREF | 0.6 V, fed through 10 kohm in every bench |
+| IBIAS | 1 uA into the pin |
+| CLK (test mode only) | 10 MHz, 1.2 V swing |
+
+The sign-off corners are tt (tt, 1.7 V, 27 C), ss_cold (ss, 1.6 V, −20 C, slow passives) and ff_hot
+(ff, 1.8 V, 110 C, fast passives); some rows also run at 110 C with 1.6 V and at −20 C with 1.8 V,
+and doc/crossings.md has ten more crossings on the schematic.
+
 ## Output capacitor
 
 VOUT needs an off-chip ceramic capacitor of 0.8 to 1.2 uF (1 uF ±20 %) with an ESR of 10 to
