@@ -62,7 +62,9 @@ core simulates its extracted netlist.
 
 Every figure is from `bash .ci/run` on a clean clone of commit e72f4fe (2026-12-25, 8 cores,
 38 minutes, with `make sweep-model` running beside it at the lowest priority on two cores), whose
-`signoff run signoff/ldo.toml` and `signoff run signoff/ea.toml` both ended SIGNOFF PASS. Each is
+`signoff run signoff/ldo.toml` and `signoff run signoff/ea.toml` both ended SIGNOFF PASS. In the
+same clone afterwards, `signoff run signoff/ldo.toml --release` (38 minutes) and `signoff run
+signoff/ea.toml --release` also ended SIGNOFF PASS, the PSRR stretch row printed as missed. Each is
 the worst over the row's conditions at tt, ss_cold (ss, 1.6 V, −20 C) and ff_hot (ff, 1.8 V, 110 C),
 some rows also at 110 C and 1.6 V, −20 C and 1.8 V. Where a bench includes the error amplifier
 (every row marked "ext."), ngspice simulates the amplifier's extracted layout (capacitance only)
