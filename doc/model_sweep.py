@@ -40,6 +40,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.ringcount import SATURATION, window_exits  # noqa: E402
+from model.fit import spice_number  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CAPACITORS = ["40n", "60n", "80n", "100n", "150n", "200n", "250n", "330n", "470n", "680n", "0.8u", "1u",
@@ -48,13 +49,13 @@ ESRS = ["10m", "30m", "0.1", "0.15", "0.3", "0.5", "1"]
 LIMIT = 5
 FIRE_S, COUNT_S = 2e-6, 200e-6
 OUT = Path("build/sweep/model")
-SCALE = {"n": 1e-9, "u": 1e-6, "m": 1e-3}
 FITTED = ["header.spice", "cells.spice", ".spiceinit", "ldo_model_tm.spice", "nodeset_0.1m.spice"]
 LINE = re.compile(r"^(\w+) (\w+) (.*?): (.*)$")
 
 
 def value(text):
-    return float(text[:-1]) * SCALE[text[-1]] if text[-1] in SCALE else float(text)
+    """A deck's number with SPICE's scale letters (40n, 0.8u, 10m), read as model/fit.py reads them."""
+    return spice_number(text)
 
 
 def fit_corners(cores):

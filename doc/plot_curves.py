@@ -277,6 +277,14 @@ def interpolate_log(frequencies, values, at):
     raise RunError(f"{at:g} Hz is outside the sweep")
 
 
+def label_axis(axis, xlabel, ylabel, legend_at, which="major"):
+    """The x and y labels, a light grid and a small legend, as every single-axis curve has them."""
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(True, which=which, color="0.85", linewidth=0.5)
+    axis.legend(fontsize=7, loc=legend_at)
+
+
 def draw_loadreg(curves, source, path):
     figure, axis = plt.subplots(figsize=SIZE)
     for curve in curves:
@@ -288,10 +296,7 @@ def draw_loadreg(curves, source, path):
     axis.axhspan(1.176, 1.224, color="0.93", zorder=0, label="1.2 V +- 2 %")
     axis.set_ylim(1.17, 1.23)
     axis.set_xlim(0, 5)
-    axis.set_xlabel("load current (mA)")
-    axis.set_ylabel("VOUT (V)")
-    axis.grid(True, color="0.85", linewidth=0.5)
-    axis.legend(fontsize=7, loc="lower left")
+    label_axis(axis, "load current (mA)", "VOUT (V)", "lower left")
     finish(figure, f"Load regulation: VOUT against a DC sweep of the load\n"
                    f"loadstep bench, {EXTRACTED}", source, path)
 
@@ -304,10 +309,7 @@ def draw_loadstep(curves, source, path):
         axis.plot([pair[0] for pair in pairs], [pair[1] for pair in pairs], color=CORNERS[curve["corner"]],
                   linewidth=1, label=f"{label(curve)}: undershoot {curve['undershoot']:.1f} mV")
     axis.set_xlim(-5, 40)
-    axis.set_xlabel("time from the start of the step (us)")
-    axis.set_ylabel("VOUT (V)")
-    axis.grid(True, color="0.85", linewidth=0.5)
-    axis.legend(fontsize=7, loc="lower right")
+    label_axis(axis, "time from the start of the step (us)", "VOUT (V)", "lower right")
     finish(figure, f"Load step from 0.1 to 5 mA in 100 ns, 0.8 uF, 10 mohm\n"
                    f"loadstep bench, {EXTRACTED}", source, path)
 
@@ -322,10 +324,7 @@ def draw_startup(curves, source, path):
     axis.axvline(200, color="0.4", linestyle="--", linewidth=0.8, label="200 us limit")
     axis.set_xlim(-10, 220)
     axis.set_ylim(-0.05, 1.35)
-    axis.set_xlabel("time from EN rising (us)")
-    axis.set_ylabel("VOUT (V)")
-    axis.grid(True, color="0.85", linewidth=0.5)
-    axis.legend(fontsize=7, loc="lower right")
+    label_axis(axis, "time from EN rising (us)", "VOUT (V)", "lower right")
     loads = {round(curve["load"] * 1e3, 6) for curve in curves}
     if len(loads) != 1:
         raise RunError(f"the start-up runs have different loads: {sorted(loads)} mA")
@@ -348,10 +347,7 @@ def draw_psrr(curves, source, path):
     # room above the curves for the legend
     values = [value for curve in curves for value in curve["rejection"]]
     axis.set_ylim(10 * math.floor(min(values) / 10), 10 * math.ceil(max(values) / 10) + 15)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("PSRR, -20 log |VOUT / VIN| (dB)")
-    axis.grid(True, which="major", color="0.85", linewidth=0.5)
-    axis.legend(fontsize=7, loc="upper center")
+    label_axis(axis, "frequency (Hz)", "PSRR, -20 log |VOUT / VIN| (dB)", "upper center")
     finish(figure, f"Supply rejection at 5 mA, 1 uF, 0.1 ohm\npsrr bench, {EXTRACTED}", source, path)
 
 
