@@ -1,57 +1,18 @@
-import os
 import sys
 
-PDK_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
-sys.path[:0] = [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api/source/python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
-
-# LAYERS
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Metal3.pin": (30, 2),
-    "Metal3.text": (30, 25), "NWell": (31, 0), "ThickGateOx": (44, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
+from primitives import TAP, VIA, Canvas, db
 
 # RULES USED BY THE STRAPS (um)
 CONT, POLY_OVER_CONT, CONT_TO_ACTIV = 0.16, 0.07, 0.30
-VIA, VIA_PAD = 0.19, 0.39
 JUMPER, TRACK, TRACK_PITCH = 0.30, 0.40, 1.00
 RISER, RISER_PITCH = 0.40, 1.00
 GAP = 2.0
-TAP = 0.80
 WELL = 0.70
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("ea")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def box(name, x0, y0, x1, y1):
-    top.shapes(layer[name]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def via_stack(x, y, low, high):
-    """Vias from metal `low` up to metal `high` (1..5) at one point, with pads big enough for min area."""
-    half = VIA_PAD / 2
-    for level in range(low, high + 1):
-        box(f"Metal{level}", x - half, y - half, x + half, y + half)
-        if level < high:
-            box(f"Via{level}", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-
-def contacts(x0, y0, x1, y1, pitch=0.36):
-    """A row or column of contacts centred in a box."""
-    nx = max(1, int((x1 - x0 - CONT) / pitch) + 1)
-    ny = max(1, int((y1 - y0 - CONT) / pitch) + 1)
-    sx = x0 + (x1 - x0 - CONT - (nx - 1) * pitch) / 2
-    sy = y0 + (y1 - y0 - CONT - (ny - 1) * pitch) / 2
-    for i in range(nx):
-        for j in range(ny):
-            box("Cont", sx + i * pitch, sy + j * pitch, sx + i * pitch + CONT, sy + j * pitch + CONT)
+canvas = Canvas("ea")
+layout, top, layer = canvas.layout, canvas.top, canvas.layer
+box, via_stack, contacts = canvas.box, canvas.via_stack, canvas.contacts
+tap, ring = canvas.tap, canvas.ring
 
 
 # DEVICES
@@ -180,25 +141,6 @@ ROWS = [
 ]
 # GAIN-SETTING PAIR, in its own well on t2: f1 | VRF | t2 | VE | f2
 GAIN_PAIR = mos("Mj", "p", 30, 1.5, 2, [("f1", "down"), ("t2", "up"), ("f2", "down")], [("VRF", "top"), ("VE", "top")])
-
-
-# TAPS
-def tap(kind, x0, y0, x1, y1):
-    """A substrate (p) or well (n) tie: Activ, contacts and Metal1 over the box."""
-    box("Activ", x0, y0, x1, y1)
-    if kind == "p":
-        box("pSD", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
-    box("Metal1", x0, y0, x1, y1)
-    contacts(x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
-
-
-def ring(kind, x0, x1, strips):
-    """A guard ring: columns at x0 and x1 joined by the strips (y0, y1) listed, first and last its sides."""
-    for y0, y1 in strips:
-        tap(kind, x0, y0, x1, y1)
-    for (_, low), (high, _) in zip(strips, strips[1:]):
-        tap(kind, x0, low, x0 + TAP, high)
-        tap(kind, x1 - TAP, low, x1, high)
 
 
 # CHANNELS
@@ -406,7 +348,4 @@ for net, x in riser_x.items():
         top.shapes(layer["Metal3.text"]).insert(db.DText(net, db.DTrans(x, high - 1.0)))
 
 if __name__ == "__main__":
-    target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ea.gds"
-    os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
-    layout.write(target)
-    print(f"{target}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+    canvas.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ea.gds")
