@@ -41,12 +41,15 @@ First round
      - The model agreement figure is below the simulator's default tolerance.
      - serious
      - Tight tolerances in the model bench and a tolerance record.
-     - undershoot measure on a 0.4 mV dip (pytest); the model bench is not built yet
+     - undershoot measure on a 0.4 mV dip (pytest ``test_dip_of_0_4_millivolts``); the model
+       bench (``model`` in signoff/ldo.toml, model/fit.py) at the three corners, row
+       model_agreement; doc/review.md, R4
    * - R5
      - A low-voltage comparator pair would see 1.8 V with EN low.
      - serious
      - Thick-oxide PMOS input pair; low-voltage devices only in the VOUT-supplied stages.
-     - the stress transient is not built yet and is listed in signoff/pending
+     - the stress transient, bench ``lv_stress`` (benches/blocks/lv_stress.sp), row
+       thin_oxide_stress at every corner; doc/review.md, R5
 
 Second round
 ------------

@@ -1,15 +1,10 @@
 #!/usr/bin/env bash
-# The sequencer (rtl/sequencer.sv) through the kit's stock OpenROAD flow with flow/config.mk, in
-# build/flow, then its figures as "name = number": route_violations, the violations left after
-# detailed routing (the flow's metrics), and slack_slow_ns and slack_fast_ns, the worst setup or hold
-# slack at each Liberty corner, with that corner alone loaded (flow/slack.tcl). Exits non-zero if the
-# flow fails or a figure is not found in its report.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 
-fail() { echo "flow: $*" >&2; exit 1; }
+fail() { echo "flow: $*" >&2; exit 1; }  # a flow that fails or a figure not found: non-zero exit
 [ -f "$FLOW_HOME/Makefile" ] || fail "no OpenROAD flow in FLOW_HOME ($FLOW_HOME)"
 
 rm -rf "$work"
@@ -17,6 +12,7 @@ mkdir -p "$work/home"
 # Nothing from the caller's HOME; Yosys's abc can hang under a long TMPDIR.
 export HOME=$work/home TMPDIR=/tmp
 
+# The sequencer (rtl/sequencer.sv) through the kit's stock flow with flow/config.mk, in build/flow.
 flow=(make -f "$FLOW_HOME/Makefile" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
 start=$(date +%s)
 "${flow[@]}" > "$work/flow.log" 2>&1 || { tail -30 "$work/flow.log" >&2; fail "the stock flow failed, see $work/flow.log"; }
@@ -34,7 +30,7 @@ import json, sys
 print(int(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"]))' "$logs/5_2_route.json") ||
   fail "no detailedroute__route__drc_errors in $logs/5_2_route.json"
 
-# Each corner timed alone on the final layout.
+# Each Liberty corner timed alone on the final layout (flow/slack.tcl): the worst of setup and hold.
 libs() { "${flow[@]}" "print-$1" | sed -n "s/^$1: //p"; }
 export RESULTS_DIR=$results SEQUENCER_SDC=$root/flow/constraint.sdc
 for corner in slow fast; do
@@ -49,6 +45,7 @@ for corner in slow fast; do
   declare "slack_$corner=$(python3 -c 'import sys; print(min(float(sys.argv[1]), float(sys.argv[2])))' "$setup" "$hold")"
 done
 
+# The figures, as "name = number", for the flow bench
 echo "route_violations = $route_violations"
 echo "slack_slow_ns = $slack_slow"
 echo "slack_fast_ns = $slack_fast"

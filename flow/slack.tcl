@@ -1,13 +1,10 @@
-# One Liberty corner's worst setup and hold slack on the sequencer's routed layout: the flow's final
-# database and its extracted parasitics, the project's SDC with the tree built (propagated clocks and
-# the 5 % derate), and only that corner's Liberty loaded (SLACK_LIBS). Writes SLACK_REPORT.
-foreach lib $::env(SLACK_LIBS) { read_liberty $lib }
+foreach lib $::env(SLACK_LIBS) { read_liberty $lib }  ;# only the one Liberty corner being timed
 read_db $::env(RESULTS_DIR)/6_final.odb
-set ::clock_tree_built 1
+set ::clock_tree_built 1  ;# the SDC's clocks are propagated
 read_sdc $::env(SEQUENCER_SDC)
-read_spef $::env(RESULTS_DIR)/6_final.spef
+read_spef $::env(RESULTS_DIR)/6_final.spef  ;# the flow's own extraction
 
-set report [open $::env(SLACK_REPORT) w]
+set report [open $::env(SLACK_REPORT) w]  ;# worst_setup_ns and worst_hold_ns, read by flow/run.sh
 foreach {side name} {max setup min hold} {
   set slack [sta::worst_slack_cmd $side]
   # No path at all would leave the slack infinite: a constraint that times nothing is a failure.

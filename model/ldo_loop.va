@@ -1,27 +1,16 @@
-// rosehip-ldo: the regulator's loop as plain branch equations, for OpenVAF.
-//
-// model/fit.py sets the parameters from block runs of the transistors at the corner being
-// modelled: it fits them all but k (the drawn 1:100 mirror), vg0 (the gate drive its cubic is
-// written about), ut (from the temperature) and vsd0 (from the supply); cout and esr are the
-// bench's. The defaults below are only placeholders of the right size. Large-signal in the
-// pass current: the pass device, its diode and the transconductor follow EKV's interpolation from
-// weak to strong inversion, so every gain and pole moves with the instantaneous current, and the
-// amplifier's bias line is a node of its own with its filter capacitor, so the amplifier runs on
-// its earlier bias while the line charges. Mp has no triode region and no clamp on Mn: the model
-// holds above dropout, below the inrush clamp's current. No cross, timer, transition, idtmod or
-// absdelay.
-//
-// Pins: vin, vss supplies; vref the 0.6 V reference; vout the output pin; g the pass gate (for the
-// gate filter and the window comparator); ve the amplifier's output; iad the bias line; fbx the
-// divider's tap and fby the amplifier's input (tied together, or a loop-gain probe between them).
-
 `include "constants.vams"
 `include "disciplines.vams"
 
+// vin, vss supplies; vref the 0.6 V reference; vout the output pin; g the pass gate (for the gate
+// filter and the window comparator); ve the amplifier's output; iad the bias line; fbx the
+// divider's tap and fby the amplifier's input (tied together, or a loop-gain probe between them)
 module ldo_loop(vin, vss, vref, vout, g, ve, iad, fbx, fby);
     inout vin, vss, vref, vout, g, ve, iad, fbx, fby;
     electrical vin, vss, vref, vout, g, ve, iad, fbx, fby;
     electrical nesr, nx1, nx2;
+
+    // Defaults are placeholders of the right size: model/fit.py fits every parameter at the corner
+    // but k, vg0, ut and vsd0; cout and esr are the bench's.
 
     // OUTPUT CAPACITOR AND ITS ESR
     parameter real cout = 1e-6 from (0:inf);

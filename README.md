@@ -143,7 +143,9 @@ test mode's loads; the amplifier as two tanh pairs whose amplitudes and widths a
 bias line's current, with its output capacitance and two lags for its folding nodes; the bias line
 as a node of its own, its diode and 8.6 pF of filter (a state, not a function of the pass current);
 and the divider with its bypass capacitor and the amplifier's input capacitance. The gate is a pin,
-so the gate filter's own cell hangs on it in the test-mode runs.
+so the gate filter's own cell hangs on it in the test-mode runs. Mp has no triode region and Mn no
+clamp, so the model holds above dropout and below the inrush clamp's current. It uses no cross,
+timer, transition, idtmod or absdelay, which OpenVAF compiles wrongly.
 
 The model bench (`command = "python3 -m model.fit"`, cells as in the core) runs, at the corner it is
 given, the pass stage alone (model/blocks/pass.sp: DC against VE, AC from VE to the gate at 25 drives,
