@@ -12,7 +12,7 @@ COSIM := $(BUILD)/sim/sequencer.vvp
 
 .PHONY: all setup netlists rtl model test signoff check top sweep-cap sweep-model plots characteristics clean
 
-all: netlists rtl gds model
+all: netlists rtl gds merged model
 
 netlists: $(NETLISTS)
 
@@ -103,12 +103,22 @@ clean:
 
 # LAYOUT
 # The amplifier's layout is drawn by layout/ea.py with the kit's PCells; KLayout's Python module runs it.
-.PHONY: gds
+.PHONY: gds merged
 gds: $(BUILD)/gds/ea.gds
 
 $(BUILD)/gds/ea.gds: layout/ea.py
 	@mkdir -p $(BUILD)/gds
 	$${PYTHON_EXE:-python3} layout/ea.py $@
+
+# The core's benches simulate each drawn leaf as Magic extracts it (`signoff extract`, one MOS
+# instance a finger) with its parallel fingers merged into one device each (layout/merge_fingers.py);
+# the leaf's own configuration signs it off on Magic's netlist as it is.
+DRAWN := ea
+merged: $(DRAWN:%=$(BUILD)/merged/%.spice)
+
+$(BUILD)/merged/%.spice: $(BUILD)/gds/%.gds $(BUILD)/cells/%.spice layout/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/$*.spice $@
 
 # SEQUENCER LAYOUT
 # The sequencer through the kit's stock OpenROAD flow in build/flow; flow/run.sh prints its figures, and
