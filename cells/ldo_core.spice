@@ -18,4 +18,10 @@ xmon VIN VSS VOUT VREF tap env enb imt iml RSTN vout_mon
 xsink VOUT VSS isk FIRE step_sink
 xfilt VIN VSS g gf gate_filter
 xwin VIN VOUT VSS g gf VREF iwc TM HI LO window_comp
+* routes between the drawn comparator and the blocks around it, estimated until the core is drawn
+XCWg g VSS cparasitic C=30f ; G from the pass gate
+XCWgf gf VSS cparasitic C=20f ; GF from the filter
+XCWhi HI VSS cparasitic C=10f ; HI to the sequencer
+XCWlo LO VSS cparasitic C=10f ; LO to the sequencer
+XCWvref VREF VSS cparasitic C=20f ; VREF from the amplifier's input
 .ends

@@ -672,99 +672,5 @@ T {I1PL, I1NL:
 inverter} 2230 1640 0 0 0.2 0.2 {}
 T {I2PL, I2NL:
 output driver} 2410 2620 0 0 0.2 0.2 {}
-T {WIRE LOADS} -330 2860 0 0 0.5 0.5 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3000 0 0 {name=CW1 C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 2970 0 0 {name=l301 sig_type=std_logic lab=G}
-C {lab_pin.sym} 0 3030 0 0 {name=l302 sig_type=std_logic lab=VSS}
-T {G route from
-the pass gate} -40 3060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 3000 0 0 {name=CW2 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 300 2970 0 0 {name=l303 sig_type=std_logic lab=GF}
-C {lab_pin.sym} 300 3030 0 0 {name=l304 sig_type=std_logic lab=VSS}
-T {GF route from
-the filter} 260 3060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 3000 0 0 {name=CW3 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 600 2970 0 0 {name=l305 sig_type=std_logic lab=HI}
-C {lab_pin.sym} 600 3030 0 0 {name=l306 sig_type=std_logic lab=VSS}
-T {HI route to
-the sequencer} 560 3060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 3000 0 0 {name=CW4 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 900 2970 0 0 {name=l307 sig_type=std_logic lab=LO}
-C {lab_pin.sym} 900 3030 0 0 {name=l308 sig_type=std_logic lab=VSS}
-T {LO route to
-the sequencer} 860 3060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 3000 0 0 {name=CW5 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1200 2970 0 0 {name=l309 sig_type=std_logic lab=Y2H}
-C {lab_pin.sym} 1200 3030 0 0 {name=l310 sig_type=std_logic lab=VSS}
-T {second stage
-output route} 1160 3060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 3000 0 0 {name=CW6 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1500 2970 0 0 {name=l311 sig_type=std_logic lab=Y3H}
-C {lab_pin.sym} 1500 3030 0 0 {name=l312 sig_type=std_logic lab=VSS}
-T {third stage
-output route} 1460 3060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 3000 0 0 {name=CW7 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1800 2970 0 0 {name=l313 sig_type=std_logic lab=HIB}
-C {lab_pin.sym} 1800 3030 0 0 {name=l314 sig_type=std_logic lab=VSS}
-T {route to the
-steering switch} 1760 3060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 3000 0 0 {name=CW8 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2100 2970 0 0 {name=l315 sig_type=std_logic lab=NHH}
-C {lab_pin.sym} 2100 3030 0 0 {name=l316 sig_type=std_logic lab=VSS}
-T {steering
-common node} 2060 3060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 3000 0 0 {name=CW9 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2400 2970 0 0 {name=l317 sig_type=std_logic lab=Y2L}
-C {lab_pin.sym} 2400 3030 0 0 {name=l318 sig_type=std_logic lab=VSS}
-T {second stage
-output route} 2360 3060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 3000 0 0 {name=CW10 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2700 2970 0 0 {name=l319 sig_type=std_logic lab=Y3L}
-C {lab_pin.sym} 2700 3030 0 0 {name=l320 sig_type=std_logic lab=VSS}
-T {third stage
-output route} 2660 3060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3300 0 0 {name=CW11 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 3270 0 0 {name=l321 sig_type=std_logic lab=LOB}
-C {lab_pin.sym} 0 3330 0 0 {name=l322 sig_type=std_logic lab=VSS}
-T {route to the
-steering switch} -40 3360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 3300 0 0 {name=CW12 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 300 3270 0 0 {name=l323 sig_type=std_logic lab=NHL}
-C {lab_pin.sym} 300 3330 0 0 {name=l324 sig_type=std_logic lab=VSS}
-T {steering
-common node} 260 3360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 3300 0 0 {name=CW13 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 600 3270 0 0 {name=l325 sig_type=std_logic lab=XAH}
-C {lab_pin.sym} 600 3330 0 0 {name=l326 sig_type=std_logic lab=VSS}
-T {mirror gate
-route} 560 3360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 3300 0 0 {name=CW14 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 900 3270 0 0 {name=l327 sig_type=std_logic lab=XAL}
-C {lab_pin.sym} 900 3330 0 0 {name=l328 sig_type=std_logic lab=VSS}
-T {mirror gate
-route} 860 3360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 3300 0 0 {name=CW15 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1200 3270 0 0 {name=l329 sig_type=std_logic lab=TMB}
-C {lab_pin.sym} 1200 3330 0 0 {name=l330 sig_type=std_logic lab=VSS}
-T {TM complement
-route} 1160 3360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 3300 0 0 {name=CW16 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1500 3270 0 0 {name=l331 sig_type=std_logic lab=PV}
-C {lab_pin.sym} 1500 3330 0 0 {name=l332 sig_type=std_logic lab=VSS}
-T {VOUT bias
-route} 1460 3360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 3300 0 0 {name=CW17 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1800 3270 0 0 {name=l333 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 1800 3330 0 0 {name=l334 sig_type=std_logic lab=VSS}
-T {VREF route from the
-amplifier's input} 1760 3360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 3300 0 0 {name=CW18 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2100 3270 0 0 {name=l335 sig_type=std_logic lab=SINK}
-C {lab_pin.sym} 2100 3330 0 0 {name=l336 sig_type=std_logic lab=VSS}
-T {sink line to
-both comparators} 2060 3360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 3300 0 0 {name=CW19 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2400 3270 0 0 {name=l337 sig_type=std_logic lab=SET}
-C {lab_pin.sym} 2400 3330 0 0 {name=l338 sig_type=std_logic lab=VSS}
-T {reference
-resistor route} 2360 3360 0 0 0.2 0.2 {}
+T {WIRING: the drawn layout (layout/window_comp.py) carries its own; the
+routes to the blocks around it (G, GF, HI, LO, VREF) are loaded in cells/ldo_core.spice} -330 2860 0 0 0.3 0.3 {}
