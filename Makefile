@@ -102,13 +102,18 @@ clean:
 	rm -rf $(BUILD)
 
 # LAYOUT
-# The amplifier's layout is drawn by layout/ea.py with the kit's PCells; KLayout's Python module runs it.
+# The amplifier's and the window comparator's layouts are drawn by layout/ea.py and layout/window_comp.py
+# with the kit's PCells; KLayout's Python module runs them.
 .PHONY: gds
-gds: $(BUILD)/gds/ea.gds
+gds: $(BUILD)/gds/ea.gds $(BUILD)/gds/window_comp.gds
 
 $(BUILD)/gds/ea.gds: layout/ea.py
 	@mkdir -p $(BUILD)/gds
 	$${PYTHON_EXE:-python3} layout/ea.py $@
+
+$(BUILD)/gds/window_comp.gds: layout/window_comp.py layout/primitives.py
+	@mkdir -p $(BUILD)/gds
+	$${PYTHON_EXE:-python3} layout/window_comp.py $@
 
 # SEQUENCER LAYOUT
 # The sequencer through the kit's stock OpenROAD flow in build/flow; flow/run.sh prints its figures, and

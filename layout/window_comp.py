@@ -324,7 +324,7 @@ for index, row in enumerate(ROWS):
         height = max(d.height for d in devices)
         if columns:
             for cx in [left] + [a + 0.6 for (_, a), _ in zip(edges, edges[1:])] + [right - TAP]:
-                tap(kind, cx, s0, cx + TAP, y + height)
+                tap(kind, cx, s0 + TAP, cx + TAP, y + height)
         if kind == "n":
             box("NWell", left - WELL, s0 - WELL, right + WELL, y + height + WELL)
             x = right + 2 * WELL + WELL_SPACE
