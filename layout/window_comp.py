@@ -107,10 +107,11 @@ def between(source, drains):
     return [source] + [net for drain in drains for net in (drain, source)]
 
 
-# INPUT PAIRS: each device of a pair in four groups of six 20 um fingers, ABBA in one row and BAAB in
-# the row above, each group in its own well on its source (the body is the source)
+# INPUT PAIRS: each device of a pair (480 um / 1 um) in four groups of three 40 um fingers, ABBA in one
+# row and BAAB in the row above, each group in its own well on its source (the body is the source).
+# 40 um fingers rather than the schematic's 20 um: half as many devices to simulate, the same area.
 def pair_group(name, source, drain, gate):
-    return mos(name, "p", 120, 1, 6, alternate(6, source, drain), gate, source)
+    return mos(name, "p", 120, 1, 3, alternate(3, source, drain), gate, source)
 
 
 def pair_row(first):
@@ -144,8 +145,8 @@ ROWS = [
     [("n", "VIN", True, [
         mos("MB3", "p", 40, 1, 2, ["VIN", "PB", "VIN"], "PB", "VIN"),
         mos("MRT", "p", 10, 1, 1, ["VIN", "TAIL"], "PB", "VIN"),
-        mos("MTH", "p", 320, 1, 16, alternate(16, "VIN", "TH"), "PB", "VIN"),
-        mos("MTL", "p", 320, 1, 16, alternate(16, "VIN", "TL"), "PB", "VIN"),
+        mos("MTH", "p", 320, 1, 8, alternate(8, "VIN", "TH"), "PB", "VIN"),         # 40 um fingers, as the pairs
+        mos("MTL", "p", 320, 1, 8, alternate(8, "VIN", "TL"), "PB", "VIN"),
         mos("MIU", "p", 0.5, 40, 1, ["VIN", "IDLE"], "VSS", "VIN"),
         mos("Mmir", "p", 44, 4, 11, ["VIN", "SET", "VIN", "SET", "VIN", "MIRROR", "VIN", "SET", "VIN", "SET",
                                      "VIN", "SET"], "MIRROR", "VIN")])],
