@@ -124,22 +124,51 @@ def pair_row(first):
     return groups
 
 
+# CAPACITOR: top plate through TopMetal1 to a stack at its left, bottom plate through a Metal5 tab below
+class Capacitor:
+    def __init__(self, net, side):
+        self.name, self.net, self.side = "CR", net, side
+        self.gates, self.stripes, self.body = [], [net, "VSS"], None
+        self.cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"})
+        self.width, self.height = side + 3.5, side + 0.6
+
+    def place(self, x, y, row, tap_to):
+        x += 3.5
+        top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(x, y)))
+        box("Metal5", x - 0.6, y - 2.6, x + 2.4, y - 0.6)
+        via_stack(x + 0.9, y - 1.6, 3, 5)
+        jumpers.append((row, "upper", "VSS", x + 0.9, y - 1.6, 3))
+        sx, sy = x - 2.6, y + 2.0
+        via_stack(sx, sy, 3, 5)
+        box("Metal5", sx - 0.31, sy - 0.31, sx + 0.31, sy + 0.31)
+        box("TopVia1", sx - 0.21, sy - 0.21, sx + 0.21, sy + 0.21)
+        box("TopMetal1", sx - 0.82, sy - 0.82, x + 3.0, sy + 0.82)
+        jumpers.append((row, "upper", self.net, sx, sy, 3))
+
+
 OUT = {"H": "HI", "L": "LO"}
 
 # ROWS: each a list of groups (tie kind, body net, tie columns between devices, devices)
 ROWS = [
-    # NMOS BIAS MIRROR: MB0 (IWC), MB2 (PB), MB4 (PV) and MID (IDLE) interdigitated, 1 um fingers of 16 um,
-    # two fingers on each drain stripe; MB1; MRC and MRD sharing their source; MIC
+    # NMOS BIAS MIRROR: MB0 (IWC), MB2 (PB), MB4 (PV) and MID (IDLE) on 1 um fingers of 16 um, two rows
+    # of seven in mirrored order (common centroid), two fingers on each drain stripe; MB1; MRC and MRD
+    # sharing their source; MIC
     [("p", "VSS", False, [
-        mos("Mbias", "n", 14, 16, 14, between("VSS", ["PB", "IWC", "PV", "IDLE", "PV", "IWC", "PB"]), "IWC", "VSS"),
+        mos("Mbias_a", "n", 7, 16, 7, ["VSS", "PB", "VSS", "IWC", "VSS", "PV", "VSS", "IDLE"], "IWC", "VSS"),
         mos("MB1", "n", 1, 0.5, 1, ["IWC", "VSS"], "TMB", "VSS"),
-        mos("Mrcd", "n", 4, 4, 2, ["LOAD", "VSS", "SINK"], "LOAD", "VSS"),
-        mos("MIC", "n", 1, 0.5, 1, ["SINK", "VSS"], "IDLE", "VSS")])],
-    # NMOS SINK MIRROR: MHH, MRN (MIRROR), MOH (SBH), MOL (SBL), MHL, 1 um fingers of 16 um; the switches
+        mos("Mrcd", "n", 4, 4, 2, ["LOAD", "VSS", "SINK"], "LOAD", "VSS")])],
     [("p", "VSS", False, [
-        mos("Msink", "n", 18, 16, 18, ["NHH"] + between("VSS", ["MIRROR", "SBH", "SBL", "SBH", "SBL", "SBL", "SBH", "MIRROR"])
-            + ["NHL"], "SINK", "VSS"),
-        mos("Msw_h", "n", 8, 0.5, 2, ["SAH", "NHH", "SBH"], ["HI", "HIB"], "VSS"),
+        mos("Mbias_b", "n", 7, 16, 7, ["IDLE", "VSS", "PV", "VSS", "IWC", "VSS", "PB", "VSS"], "IWC", "VSS"),
+        mos("MIC", "n", 1, 0.5, 1, ["SINK", "VSS"], "IDLE", "VSS")])],
+    # NMOS SINK MIRROR: MRN (MIRROR), MOH (SBH), MOL (SBL), MHH and MHL on 1 um fingers of 16 um, two
+    # rows of nine, the offset sinks MOH and MOL about the mirror's diode MRN; the steering switches
+    [("p", "VSS", False, [
+        mos("Msink_a", "n", 9, 16, 9, ["NHH", "VSS", "MIRROR", "VSS", "SBH", "VSS", "SBL", "VSS", "SBH", "VSS"],
+            "SINK", "VSS"),
+        mos("Msw_h", "n", 8, 0.5, 2, ["SAH", "NHH", "SBH"], ["HI", "HIB"], "VSS")])],
+    [("p", "VSS", False, [
+        mos("Msink_b", "n", 9, 16, 9, ["VSS", "SBL", "VSS", "SBH", "VSS", "SBL", "VSS", "MIRROR", "VSS", "NHL"],
+            "SINK", "VSS"),
         mos("Msw_l", "n", 8, 0.5, 2, ["SAL", "NHL", "SBL"], ["LO", "LOB"], "VSS")])],
     # VIN PMOS: MB3, MRT, the tails MTH and MTL, MIU, MRP and MRM interdigitated (4 um fingers)
     [("n", "VIN", True, [
@@ -153,7 +182,8 @@ ROWS = [
     # INPUT PAIRS, FIRST ROW, and the reference pair MRA (VREF) and MRB (SET) in ABBA on its tail's well
     pair_row("A") + [("n", "TAIL", True, [
         mos("Mrab", "p", 20, 4, 4, ["LOAD", "TAIL", "SINK", "TAIL", "LOAD"], ["VREF", "SET", "SET", "VREF"],
-            "TAIL")])],
+            "TAIL")]),
+        ("p", "VSS", False, [Capacitor("SINK", 40)])],           # CR, 40 um x 40 um
     # INPUT PAIRS, SECOND ROW
     pair_row("B"),
     # VOUT-SUPPLIED NMOS: MB7; NAH and NBH sharing their source; N3H, K3H, I1NH, I2NH; the same for L
@@ -206,7 +236,6 @@ def load(name, drain):
 
 LOAD_BARS = [DUMMY] + load("LAH", "DAH") + load("LBH", "DBH") + load("LBL", "DBL") + load("LAL", "DAL") + [DUMMY]
 LOAD_W, LOAD_L, LOAD_PITCH = 1, 48, 2.0
-CAP_SIDE = 40
 
 
 def head_groups(bars):
@@ -234,8 +263,6 @@ def bar_jumps(bars):
 def band_nets(way):
     side = 1 if way == "down" else 2
     nets = [g[1] for bars in (RES_BARS, LOAD_BARS) for g in bar_jumps(bars) if g[0] == side]
-    if way == "down":
-        nets += ["SINK", "VSS"]
     return nets
 
 
@@ -255,6 +282,7 @@ def row_nets(row, way):
 
 
 BAND = len(ROWS)
+HV_ROWS = 7                                    # the NMOS, VIN PMOS and pair rows
 channels = []
 for index in range(BAND + 2):
     lower = unique(band_nets("up")) if index == BAND + 1 else (row_nets(ROWS[index - 1], "up") if index else [])
@@ -332,10 +360,10 @@ for index, row in enumerate(ROWS):
         else:
             x = right + 1.0
     row_right.append(x)
-    if index == 4:
+    if index == HV_ROWS - 1:
         TGO_TOP = y + max(d.height for g in row for d in g[3]) + PAD_ZONE + 0.3
 # thick gate oxide over the HV rows (each HV PCell draws its own; one box keeps them merged)
-box("ThickGateOx", X0 - 1.0, 0.0, max(row_right[:5]) + 1.0, TGO_TOP)
+box("ThickGateOx", X0 - 1.0, 0.0, max(row_right[:HV_ROWS]) + 1.0, TGO_TOP)
 
 # THE BAND
 band_y = rows_y[BAND]
@@ -367,25 +395,8 @@ res_right = bar_array(RES_BARS, RES_W, RES_L, band_left + STRIP_OUT + 1.0, RES_P
 load_right = bar_array(LOAD_BARS, LOAD_W, LOAD_L, res_right + 4.0, LOAD_PITCH)
 
 
-# CAPACITOR: top plate through TopMetal1 to a stack beside it, bottom plate through a Metal5 tab
-def capacitor(net, side, x, y):
-    cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"})
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    box("Metal5", x - 0.6, y - 2.6, x + 2.4, y - 0.6)
-    via_stack(x + 0.9, y - 1.6, 3, 5)
-    jumpers.append((BAND, "upper", "VSS", x + 0.9, y - 1.6, 3))
-    sx, sy = x - 2.6, y + 2.0
-    via_stack(sx, sy, 3, 5)
-    box("Metal5", sx - 0.31, sy - 0.31, sx + 0.31, sy + 0.31)
-    box("TopVia1", sx - 0.21, sy - 0.21, sx + 0.21, sy + 0.21)
-    box("TopMetal1", sx - 0.82, sy - 0.82, x + 3.0, sy + 0.82)
-    jumpers.append((BAND, "upper", net, sx, sy, 3))
-    return x + side + 0.6
-
-
-cap_right = capacitor("SINK", CAP_SIDE, load_right + 6.0, band_y + 2.6)
-strip_and_jumper("p", "VSS", BAND, band_left, cap_right + 1.0)
-RIGHT = max(row_right + [cap_right + 2.0])
+strip_and_jumper("p", "VSS", BAND, band_left, load_right + 1.0)
+RIGHT = max(row_right + [load_right + 2.0])
 
 # JUMPERS AND TRACKS
 spans = {}
