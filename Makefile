@@ -102,10 +102,10 @@ clean:
 	rm -rf $(BUILD)
 
 # LAYOUT
-# The amplifier's and the window comparator's layouts are drawn by layout/ea.py and layout/window_comp.py
-# with the kit's PCells; KLayout's Python module runs them.
+# The amplifier's, the window comparator's and the gate filter's layouts are drawn by layout/ea.py,
+# layout/window_comp.py and layout/gate_filter.py with the kit's PCells; KLayout's Python module runs them.
 .PHONY: gds
-gds: $(BUILD)/gds/ea.gds $(BUILD)/gds/window_comp.gds
+gds: $(BUILD)/gds/ea.gds $(BUILD)/gds/window_comp.gds $(BUILD)/gds/gate_filter.gds
 
 $(BUILD)/gds/ea.gds: layout/ea.py
 	@mkdir -p $(BUILD)/gds
@@ -114,6 +114,10 @@ $(BUILD)/gds/ea.gds: layout/ea.py
 $(BUILD)/gds/window_comp.gds: layout/window_comp.py layout/primitives.py
 	@mkdir -p $(BUILD)/gds
 	$${PYTHON_EXE:-python3} layout/window_comp.py $@
+
+$(BUILD)/gds/gate_filter.gds: layout/gate_filter.py layout/primitives.py
+	@mkdir -p $(BUILD)/gds
+	$${PYTHON_EXE:-python3} layout/gate_filter.py $@
 
 # SEQUENCER LAYOUT
 # The sequencer through the kit's stock OpenROAD flow in build/flow; flow/run.sh prints its figures, and

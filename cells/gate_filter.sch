@@ -18,11 +18,6 @@ T {R1: 100 kohm, high against the gate's
 5 to 50 kohm so G is barely loaded} -200 110 0 0 0.2 0.2 {}
 N 30 0 400 0 {lab=GF}
 N 200 -50 200 0 {lab=GF}
-N 200 0 200 50 {lab=GF}
 C {iopin.sym} 400 0 0 0 {name=p4 lab=GF}
-C {sg13g2_pr/cap_cpara.sym} 200 80 0 0 {name=CW1 C=20f model=cparasitic spiceprefix=X}
-T {CW1: GF route to
-the comparator} 280 60 0 0 0.2 0.2 {}
-N 200 110 200 180 {lab=VSS}
 N -240 180 200 180 {lab=VSS}
 C {iopin.sym} -240 180 0 1 {name=p2 lab=VSS}

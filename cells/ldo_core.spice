@@ -20,7 +20,7 @@ xfilt VIN VSS g gf gate_filter
 xwin VIN VOUT VSS g gf VREF iwc TM HI LO window_comp
 * routes between the drawn comparator and the blocks around it, estimated until the core is drawn
 XCWg g VSS cparasitic C=30f ; G from the pass gate
-XCWgf gf VSS cparasitic C=20f ; GF from the filter
+XCWgf gf VSS cparasitic C=40f ; GF between the filter and the comparator, both ends of the route
 XCWhi HI VSS cparasitic C=10f ; HI to the sequencer
 XCWlo LO VSS cparasitic C=10f ; LO to the sequencer
 XCWvref VREF VSS cparasitic C=20f ; VREF from the amplifier's input

@@ -1,8 +1,8 @@
 """The window comparator's layout (cells/window_comp.sch), drawn with the kit's PCells.
 
-Rows of devices, bottom to top: the long NMOS mirrors, the VIN PMOS (tails, bias, edge-current mirror),
-the two rows of the input pairs, the VOUT-supplied output stages (NMOS, then PMOS), and a band with the
-resistor array, the pair loads and the reference's capacitor. Every gate has its contact above its
+Rows of devices, bottom to top: the long NMOS mirrors (two rows each), the VIN PMOS (tails, bias,
+edge-current mirror), the two rows of the input pairs with the reference's pair and capacitor, the
+VOUT-supplied output stages (NMOS, then PMOS), and a band with the resistor array and the pair loads. Every gate has its contact above its
 device and every diffusion stripe that is not a body tie jumps down on Metal3 to a Metal2 track in the
 channel below its row; a net in more than one channel rises on Metal3 at the left, where the ports are
 labelled. Each row has its body tie strip under it; the input pairs and the VIN PMOS have tie columns
