@@ -2,11 +2,12 @@
 
 Rows of devices, bottom to top: the long NMOS mirrors (two rows each), the VIN PMOS (tails, bias,
 edge-current mirror), the two rows of the input pairs with the reference's pair and capacitor, the
-VOUT-supplied output stages (NMOS, then PMOS), and a band with the resistor array and the pair loads. Every gate has its contact above its
-device and every diffusion stripe that is not a body tie jumps down on Metal3 to a Metal2 track in the
-channel below its row; a net in more than one channel rises on Metal3 at the left, where the ports are
-labelled. Each row has its body tie strip under it; the input pairs and the VIN PMOS have tie columns
-beside their devices too, so that no P+ lies farther than 20 um from its well tie (LU.a).
+VOUT-supplied output stages (NMOS, then PMOS), and a band with the resistor array and the pair loads.
+Every gate has its contact above its device and every diffusion stripe that is not a body tie jumps
+down on Metal3 to a Metal2 track in the channel below its row; a net in more than one channel rises
+on Metal3 at the left, where the ports are labelled. Each row has its body tie strip under it; the
+input pairs and the VIN PMOS have tie columns beside their devices too, so that no P+ lies farther
+than 20 um from its well tie (LU.a).
 """
 import re
 import sys
@@ -251,7 +252,8 @@ def head_groups(bars):
 
 
 def bar_jumps(bars):
-    """The head groups that leave the array: every net that is not one run alone, but a dummy's top."""
+    """The head runs that jump to a track: all but an inner net of the chain or a load that one run joins,
+    and but a top run that holds a dummy (its top is joined to its lower end beside it)."""
     groups = head_groups(bars)
     count = {}
     for _, net, _, _ in groups:

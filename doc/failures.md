@@ -442,3 +442,14 @@ folding nodes' lag away from balance and the line's own effect at low frequency,
 has (the gain falls as the line follows the load) without the fold's rise that offsets it above the
 line's corner in the transistors. The model's counts in the test (doc/model_sweep.csv) are
 accordingly low: 24 against 31 with 40 nF, 4 against 8 with 100 nF at tt (`make sweep-model`).
+
+## Drawn window comparator: contact bars at its tie columns
+
+The first DRC of layout/window_comp.py failed with 304 CntB.a, 708 CntB.b and 16 Cnt.b markers, all
+at the tie columns of the VIN PMOS and the input pairs.
+
+- Cause: each column was drawn from the bottom of its row's tie strip, so its array of contacts lay
+  over the strip's own; the deck read the overlapping contacts as contact bars, and where the two
+  arrays were offset, as contacts 0.18 um apart.
+- Fix: the columns start at the strip's top edge, where their Activ and Metal1 join the strip's; the
+  next run had no marker.
