@@ -102,19 +102,28 @@ clean:
 	rm -rf $(BUILD)
 
 # LAYOUT
-# The amplifier's layout is drawn by layout/ea.py with the kit's PCells; KLayout's Python module runs it.
+# The amplifier's, the window comparator's and the gate filter's layouts are drawn by layout/ea.py,
+# layout/window_comp.py and layout/gate_filter.py with the kit's PCells; KLayout's Python module runs them.
 .PHONY: gds merged
-gds: $(BUILD)/gds/ea.gds
+gds: $(BUILD)/gds/ea.gds $(BUILD)/gds/window_comp.gds $(BUILD)/gds/gate_filter.gds
 
-$(BUILD)/gds/ea.gds: layout/ea.py
+$(BUILD)/gds/ea.gds: layout/ea.py layout/primitives.py
 	@mkdir -p $(BUILD)/gds
 	$${PYTHON_EXE:-python3} layout/ea.py $@
+
+$(BUILD)/gds/window_comp.gds: layout/window_comp.py layout/primitives.py
+	@mkdir -p $(BUILD)/gds
+	$${PYTHON_EXE:-python3} layout/window_comp.py $@
+
+$(BUILD)/gds/gate_filter.gds: layout/gate_filter.py layout/primitives.py
+	@mkdir -p $(BUILD)/gds
+	$${PYTHON_EXE:-python3} layout/gate_filter.py $@
 
 # The core's benches simulate each drawn leaf as Magic extracts it (`signoff extract`, one MOS
 # instance a finger) with its parallel fingers merged into one device each (layout/merge_fingers.py);
 # the leaf's own configuration signs it off on Magic's netlist as it is.
-DRAWN := ea
-merged: $(DRAWN:%=$(BUILD)/merged/%.spice)
+MERGED := ea window_comp
+merged: $(MERGED:%=$(BUILD)/merged/%.spice)
 
 $(BUILD)/merged/%.spice: $(BUILD)/gds/%.gds $(BUILD)/cells/%.spice layout/merge_fingers.py
 	signoff extract signoff/$*.toml $*

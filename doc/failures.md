@@ -442,3 +442,30 @@ folding nodes' lag away from balance and the line's own effect at low frequency,
 has (the gain falls as the line follows the load) without the fold's rise that offsets it above the
 line's corner in the transistors. The model's counts in the test (doc/model_sweep.csv) are
 accordingly low: 24 against 31 with 40 nF, 4 against 8 with 100 nF at tt (`make sweep-model`).
+
+## Drawn window comparator: contact bars at its tie columns
+
+The first DRC of layout/window_comp.py failed with 304 CntB.a, 708 CntB.b and 16 Cnt.b markers, all
+at the tie columns of the VIN PMOS and the input pairs.
+
+- Cause: each column was drawn from the bottom of its row's tie strip, so its array of contacts lay
+  over the strip's own; the deck read the overlapping contacts as contact bars, and where the two
+  arrays were offset, as contacts 0.18 um apart.
+- Fix: the columns start at the strip's top edge, where their Activ and Metal1 join the strip's; the
+  next run had no marker.
+
+## Gate filter: its time constant below the plan's figure
+
+The plan set the filter's time constant at about 0.2 us (0.15 to 0.3), from R1's 99.3 kohm with C1
+and 0.8 pF of comparator input. The drawn filter alone (gate_filter bench in
+signoff/window_comp.toml, a 10 mV step of G) gives 0.101 us at ff_hot to 0.146 us at ss_cold, and
+a run with the comparator on GF (a scratch deck, not committed; 2 mV step, extracted) gave 0.082,
+0.106 and 0.213 us at ff_hot, tt and ss_cold.
+
+- Cause: GF drives the gates of MBH and MAL, whose sources follow the tail that G's own pair moves,
+  so the pair's input capacitance is bootstrapped rather than the 0.8 pF the plan assumed, and a
+  step of G reaches GF through it at once; C1 alone sets the time constant.
+- Not changed: the test mode's rows hold with the filter as it is (the window bench's ring exits,
+  3 at every corner; the top bench's counts and verdicts), so C1 was not enlarged. The row
+  filter_time_constant holds the drawn filter within 10 % of its schematic, not at the plan's
+  figure.
