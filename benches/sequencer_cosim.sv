@@ -29,42 +29,65 @@ module sequencer_cosim (
 
   // LOSS OF THE LOGIC SUPPLY (bench model)
   // The sequencer runs from VOUT. `supply` is VOUT above 0.5 V, the bench's estimate of the flops'
-  // retention voltage. While it is low, every flop takes the state that would ship a bad part: the
-  // reset released, the verdict done and passing with a count of 0. When VOUT returns, a flop whose
-  // asynchronous reset is asserted comes up reset, as a real one does (Verilog alone would wait for
-  // the next edge of the reset or the clock); the others keep the corrupt state. Nothing of this is
-  // in the product; it lets the top bench show what the VOUT monitor guards against.
+  // retention voltage. While it is low, every flop takes the state nearest to shipping a bad part:
+  // the resets released, FIRE risen and no trip seen, the verdict done and passing with a count of
+  // 0. When VOUT returns, each flop whose asynchronous reset is asserted at that moment comes up
+  // reset, as a real one does (Verilog alone would wait for the next edge of the reset or the
+  // clock); the others keep the corrupt state. The monitor is low while VOUT comes back through 0.5
+  // to 0.96 V, so the trip clears PASS and latches the fail. Nothing of this is in the product; it
+  // lets the top bench show what the VOUT monitor guards against. The outputs below 0.5 V are no
+  // logic levels; the top bench reads them only with the monitor high.
   wire supply = inputs[8];
 
-  always @(supply or dut.run or dut.reset_n) begin
+  always @(supply) begin
     if (supply === 1'b0) begin
+      force dut.tm_meta = 1'b1;
+      force dut.tm_n = 1'b1;
       force dut.reset_meta = 1'b1;
       force dut.reset_n = 1'b1;
+      force dut.armed = 1'b1;
+      force dut.ok_n = 1'b1;
+      force dut.trip_sync = 2'b00;
       force dut.state = dut.FINISHED;
       force dut.fire = 1'b0;
       force dut.done = 1'b1;
       force dut.pass = 1'b1;
       force dut.count = 5'd0;
     end else begin
+      release dut.tm_meta;
+      release dut.tm_n;
       release dut.reset_meta;
       release dut.reset_n;
+      release dut.armed;
+      release dut.ok_n;
+      release dut.trip_sync;
       release dut.state;
       release dut.fire;
       release dut.done;
       release dut.pass;
       release dut.count;
-      if (dut.run === 1'b0) begin
+      // the asynchronous resets, in the order in which each depends on the last
+      #0 if (dut.tm === 1'b0) begin
+        dut.tm_meta = 1'b0;
+        dut.tm_n = 1'b0;
+      end
+      #0 if (dut.tm_n === 1'b0) begin
+        dut.armed = 1'b0;
+        dut.trip_sync = 2'b00;
+      end
+      #0 if (dut.run === 1'b0) begin
         dut.reset_meta = 1'b0;
         dut.reset_n = 1'b0;
       end
-      if (dut.reset_n === 1'b0) begin
+      #0 if (dut.trip_reset_n === 1'b0) dut.ok_n = 1'b0;
+      #0 if (dut.reset_n === 1'b0) begin
         dut.state = dut.SETTLE;
         dut.timer = '0;
         dut.fire = 1'b0;
         dut.done = 1'b0;
-        dut.pass = 1'b0;
         dut.count = '0;
       end
+      #0 if (dut.pass_reset_n === 1'b0) dut.pass = 1'b0;
     end
   end
 

@@ -1,4 +1,5 @@
-// Reset test of the sequencer: every output bit must be known while and after TM holds it in reset.
+// Reset test of the sequencer: every output bit must be known while and after TM holds it in reset,
+// and after the VOUT monitor restarts it or latches its fail.
 `timescale 1ns / 1ps
 module sequencer_reset_tb;
 
@@ -42,18 +43,32 @@ module sequencer_reset_tb;
       unknown++;
       $display("outputs not cleared by TM");
     end
-    // VOUT monitor low in the middle of a count, with TM high
+    // VOUT monitor low in the settle wait, with TM high: the outputs stay clear
     #1000 tm = 1;
+    #(100 * 100) vout_ok = 0;
+    #20 sample("at once after the VOUT monitor falls in the settle wait");
+    if (fire || done || pass || count != 0) begin
+      unknown++;
+      $display("outputs not clear with the VOUT monitor low before FIRE");
+    end
+    #500 vout_ok = 1;
+    // VOUT monitor low in the middle of a count: the fail is latched, with every bit known
     #(450 * 100) hi = 1;
     #100 hi = 0;
     #1000 vout_ok = 0;
     #20 sample("at once after the VOUT monitor falls mid-count");
-    if (fire || done || pass || count != 0) begin
-      unknown++;
-      $display("outputs not cleared by the VOUT monitor");
-    end
     #500 vout_ok = 1;
     #1000 sample("after the VOUT monitor releases");
+    if (!done || pass || fire) begin
+      unknown++;
+      $display("no fail latched by the VOUT monitor after FIRE");
+    end
+    tm = 0;
+    #20 sample("at once after TM falls on a latched fail");
+    if (fire || done || pass || count != 0) begin
+      unknown++;
+      $display("latched fail not cleared by TM");
+    end
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end

@@ -2,10 +2,14 @@
 .include cells/ldo_core.spice
 .include benches/badcap.inc
 
-.param iload=0.1m cout=1u esr=0.1 badcap=0 dsink=0
+.param iload=0.1m cout=1u esr=0.1 badcap=0 dsink=0 tester_limit=5
 .param cx={badcap>0.5?cbad:cout}
 .param rx={badcap>0.5?rbad:esr}
-.param ten=5u ttm=205u
+* TM at ttm: 205 us, the start-up limit after EN, wherever a row reads a start-up figure. The
+* out-of-window part's rows read none, so its runs raise TM at 60 us, once VOUT has settled (40 nF
+* starts within 20 us at every corner), and other rows that read none may set ttm themselves. The
+* start-up figures are printed only with TM at 200 us after EN or later.
+.param ten=5u ttm={badcap>0.5?60u:205u}
 .csparam ten={ten}
 .csparam ttm={ttm}
 
@@ -18,18 +22,23 @@ Ibias 0 ibias 1u
 Ven en_source 0 pwl 0 0 {ten} 0 {ten+100n} {vdd}
 Ren en_source en 1k
 
-* TESTER: 1.2 V LOGIC THROUGH 50 OHM; TM rises once the start-up limit (200 us after EN) has passed.
+* TESTER: 1.2 V LOGIC THROUGH 50 OHM; TM rises at ttm.
 * The tester's 10 MHz clock is made in the sequencer's bench wrapper (benches/sequencer_cosim.sv):
 * CLK is a pin of the logic alone, and nothing clocked runs while TM is low.
 Vtm tm_source 0 pwl 0 0 {ttm} 0 {ttm+5n} 1.2
 Rtm tm_source tm 50
-* LIMIT = 5, from the spread runs: in-window parts count at most 2, the 40 nF part at least 27
-Vlimit limit_source 0 1.2
-Rl0 limit_source limit0 50
-Rl1 0 limit1 50
-Rl2 limit_source limit2 50
-Rl3 0 limit3 50
 Ctm tm 0 20f
+* LIMIT = 5, from the spread runs: in-window parts count at most 2, the 40 nF part passes 5 within
+* its first microseconds. Each bit of {tester_limit} is 1.2 V or 0 (ngspice keeps the name limit for a
+* function of its own).
+Vl0 l0_source 0 {1.2*(tester_limit-2*floor(tester_limit/2))}
+Vl1 l1_source 0 {1.2*(floor(tester_limit/2)-2*floor(tester_limit/4))}
+Vl2 l2_source 0 {1.2*(floor(tester_limit/4)-2*floor(tester_limit/8))}
+Vl3 l3_source 0 {1.2*(floor(tester_limit/8)-2*floor(tester_limit/16))}
+Rl0 l0_source limit0 50
+Rl1 l1_source limit1 50
+Rl2 l2_source limit2 50
+Rl3 l3_source limit3 50
 
 * LOAD: THE CAPACITOR UNDER TEST AND THE TESTER'S 0.1 MA
 Cout vout nesr {cx}
@@ -81,46 +90,63 @@ Cfire fire 0 10f
 .control
 set num_threads=1
 save i(vvin) v(vout) v(xcore.g) v(xcore.gf) v(fire) v(done) v(pass) v(count0) v(count1) v(count2) v(count3) v(count4) v(hi) v(lo) v(rstn)
+* The run ends at TM + 245 us, or earlier once the verdict has been read: DONE high with the VOUT
+* monitor high (below 0.5 V the logic's outputs are no levels, and the bench wrapper shows the worst
+* ones), then 2 us more, 20 clocks, over which the verdict must hold; it is read at the run's end.
 let t_stop = ttm + 245u
 let t_pre = ttm - 10u
+stop when v(done) > 0.6 when v(rstn) > 0.6
 tran 5n $&t_stop 0 20n
-* START-UP AND REGULATION, BEFORE THE TEST MODE
+let t_halt = time[length(time) - 1]
+if t_halt < t_stop - 1n
+  let t_read = t_halt + 2u
+  delete all
+  stop when time > $&t_read
+  resume
+end
 * a failed meas keeps its old value: the two times are primed with an impossible one
 let fire_s = -1
 let done_s = -1
-meas tran vout_v avg v(vout) from=$&t_pre to=$&ttm
-meas tran startup_peak_v max v(vout) from=$&ten to=$&ttm
 meas tran fire_s when v(fire)=0.6 rise=1 td=$&ttm
 meas tran done_s when v(done)=0.6 rise=1 td=$&ttm
+* THE VERDICT AT THE RUN'S END, with the monitor high
 let last = length(time) - 1
 let bits = (v(count0)[last] gt 0.6) + 2*(v(count1)[last] gt 0.6) + 4*(v(count2)[last] gt 0.6) + 8*(v(count3)[last] gt 0.6) + 16*(v(count4)[last] gt 0.6)
 let verdict = v(pass)[last] gt 0.6
-let finished = v(done)[last] gt 0.6
+let finished = (v(done)[last] gt 0.6) * (v(rstn)[last] gt 0.6)
 let passed = finished * verdict
 let failed = finished * (1 - verdict)
-* STEP: the rise of VIN's current while FIRE is high, against the settle wait just before it
-let t_base = ttm + 30u
-let t_fired = ttm + 39u
-let t_late = ttm + 200u
-let t_end = ttm + 235u
-meas tran ivin_base avg i(vvin) from=$&t_base to=$&t_fired
-meas tran ivin_fired avg i(vvin) from=$&t_late to=$&t_end
-let step_ma = (ivin_base - ivin_fired) * 1e3
-* start-up ends at the last moment before TM that VOUT was outside 1.2 V +- 2 %
-let outside = (v(vout) lt 1.176) or (v(vout) gt 1.224)
-let before = time lt ttm
-let t_good = vecmax(outside * before * time)
-let settled = (vout_v gt 1.176) and (vout_v lt 1.224)
-let startup_us = (t_good - ten) * 1e6
-echo "vout_v = $&vout_v"
-echo "startup_peak_v = $&startup_peak_v"
-if settled
-  echo "startup_us = $&startup_us"
-end
-echo "step_ma = $&step_ma"
 echo "passed = $&passed"
 echo "failed = $&failed"
 echo "sequencer_count = $&bits"
+* START-UP AND REGULATION, BEFORE THE TEST MODE, with TM at least 200 us after EN
+if ttm - ten ge 199.9u
+  meas tran vout_v avg v(vout) from=$&t_pre to=$&ttm
+  meas tran startup_peak_v max v(vout) from=$&ten to=$&ttm
+  * start-up ends at the last moment before TM that VOUT was outside 1.2 V +- 2 %
+  let outside = (v(vout) lt 1.176) or (v(vout) gt 1.224)
+  let before = time lt ttm
+  let t_good = vecmax(outside * before * time)
+  let settled = (vout_v gt 1.176) and (vout_v lt 1.224)
+  let startup_us = (t_good - ten) * 1e6
+  echo "vout_v = $&vout_v"
+  echo "startup_peak_v = $&startup_peak_v"
+  if settled
+    echo "startup_us = $&startup_us"
+  end
+end
+* STEP: the rise of VIN's current while FIRE is high, against the settle wait just before it, where
+* FIRE stayed high for the whole window
+if (fire_s gt 0) and (done_s gt fire_s + 195u)
+  let t_base = fire_s - 10u
+  let t_fired = fire_s - 1u
+  let t_late = fire_s + 160u
+  let t_end = fire_s + 195u
+  meas tran ivin_base avg i(vvin) from=$&t_base to=$&t_fired
+  meas tran ivin_fired avg i(vvin) from=$&t_late to=$&t_end
+  let step_ma = (ivin_base - ivin_fired) * 1e3
+  echo "step_ma = $&step_ma"
+end
 wrdata top.dat v(xcore.g) v(xcore.gf)
 wrdata top_plot.dat v(vout) v(xcore.g) v(fire) v(done) v(rstn)
 echo "count = $&bits" > top.par

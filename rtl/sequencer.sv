@@ -1,10 +1,11 @@
-// Stability test sequencer: fires the load step, counts window exits and latches the verdict.
+// Stability test sequencer: fires the load step, counts window exits and latches the verdict, early
+// for a part whose count passes LIMIT and at once for one whose VOUT collapses after FIRE.
 module sequencer #(
     parameter int SETTLE_CYCLES = 400,  // 40 us at 10 MHz for the comparator and filter
     parameter int COUNT_CYCLES  = 2000  // 200 us counting window
 ) (
     input  logic       clk,
-    input  logic       tm,         // test mode; low holds everything in reset
+    input  logic       tm,         // test mode; low clears everything, the verdict included
     input  logic       vout_ok,    // VOUT monitor, supplied from VIN; low while VOUT is too low for this logic
     input  logic       hi,         // window comparator, G - GF above the upper edge
     input  logic       lo,         // window comparator, G - GF below the lower edge
@@ -23,13 +24,30 @@ module sequencer #(
     FINISHED
   } state_t;
 
-  // RESET SYNCHRONISER
-  // tm low, or VOUT too low for this logic, asserts the reset at once; it is released on a clock
-  // edge. After a collapse of VOUT the flops may hold anything, and the monitor holds them in reset
-  // until VOUT is back, so the sequence starts again from the settle wait.
-  logic run, reset_meta, reset_n;
+  state_t state;
+  logic [TIMER_BITS-1:0] timer;
+  logic firing, armed;  // FIRE rises at the next edge; FIRE has risen since TM did
 
-  assign run = tm & vout_ok;
+  assign firing = state == SETTLE && timer == TIMER_BITS'(SETTLE_CYCLES - 1);
+
+  // RESET SYNCHRONISERS
+  // Each reset is asserted at once and released on a clock edge. TM low clears every flop. The VOUT
+  // monitor restarts the sequence only until FIRE has risen (run): below its trip the flops'
+  // supply may have dropped under the 0.5 V that holds their state, and the settle wait starts
+  // again. Once FIRE has risen, the monitor latches a fail instead (below).
+  logic tm_meta, tm_n, run, reset_meta, reset_n;
+
+  always_ff @(posedge clk or negedge tm) begin
+    if (!tm) begin
+      tm_meta <= 1'b0;
+      tm_n    <= 1'b0;
+    end else begin
+      tm_meta <= 1'b1;
+      tm_n    <= tm_meta;
+    end
+  end
+
+  assign run = tm_n & (vout_ok | armed);
 
   always_ff @(posedge clk or negedge run) begin
     if (!run) begin
@@ -38,6 +56,31 @@ module sequencer #(
     end else begin
       reset_meta <= 1'b1;
       reset_n    <= reset_meta;
+    end
+  end
+
+  // MONITOR TRIP AFTER FIRE
+  // ok_n falls at once when the monitor trips with FIRE risen, clears PASS at once and holds it
+  // low until TM falls; the state machine, two flops later, drops FIRE and raises DONE. A flop that
+  // lost its supply may come back armed or not: either the monitor restarts the sequence or it
+  // latches the fail, and PASS is low in both.
+  logic ok_n, trip_reset_n;
+  logic [1:0] trip_sync;
+
+  assign trip_reset_n = tm_n & (vout_ok | !armed);
+
+  always_ff @(posedge clk or negedge trip_reset_n) begin
+    if (!trip_reset_n) ok_n <= 1'b0;
+    else ok_n <= ok_n | !armed;
+  end
+
+  always_ff @(posedge clk or negedge tm_n) begin
+    if (!tm_n) begin
+      armed     <= 1'b0;
+      trip_sync <= '0;
+    end else begin
+      armed     <= armed | firing;
+      trip_sync <= {trip_sync[0], armed & !ok_n};
     end
   end
 
@@ -69,14 +112,16 @@ module sequencer #(
     end
   end
 
-  // SEQUENCE AND COUNT
-  state_t state;
-  logic [TIMER_BITS-1:0] timer;
+  // SEQUENCE, COUNT AND VERDICT
+  // The count stops, FIRE drops and DONE rises with PASS low on the clock at which the count passes
+  // LIMIT, so COUNT never exceeds LIMIT + 2 (two exits in one clock) and needs no saturation; a
+  // count within LIMIT runs the whole window and passes. A monitor trip after FIRE ends it the same
+  // way, with the count held.
   logic [1:0] exits;
-  logic [5:0] total;
+  logic [4:0] total;
 
   assign exits = {1'b0, sync_hi[2] ^ sync_hi[1]} + {1'b0, sync_lo[2] ^ sync_lo[1]};
-  assign total = {1'b0, count} + {4'b0, exits};
+  assign total = count + {3'b0, exits};
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -85,12 +130,11 @@ module sequencer #(
       count <= '0;
       fire  <= 1'b0;
       done  <= 1'b0;
-      pass  <= 1'b0;
     end else begin
       case (state)
         SETTLE: begin
           timer <= timer + 1'b1;
-          if (timer == TIMER_BITS'(SETTLE_CYCLES - 1)) begin
+          if (firing) begin
             state <= COUNT;
             timer <= '0;
             fire  <= 1'b1;
@@ -98,18 +142,33 @@ module sequencer #(
         end
         COUNT: begin
           timer <= timer + 1'b1;
-          count <= total > 6'd31 ? 5'd31 : total[4:0];
-          if (timer == TIMER_BITS'(COUNT_CYCLES - 1)) begin
+          if (trip_sync[1]) begin
             state <= FINISHED;
             fire  <= 1'b0;
+            done  <= 1'b1;
+          end else begin
+            count <= total;
+            if (total > {1'b0, limit} || timer == TIMER_BITS'(COUNT_CYCLES - 1)) begin
+              state <= FINISHED;
+              fire  <= 1'b0;
+              done  <= 1'b1;
+            end
           end
         end
-        default: begin
-          done <= 1'b1;
-          pass <= count <= {1'b0, limit};
-        end
+        default: done <= done | trip_sync[1];
       endcase
     end
+  end
+
+  // PASS: set with DONE when the whole window counted LIMIT or fewer; cleared at once by TM, by the
+  // monitor before FIRE, and by a monitor trip after it.
+  logic pass_reset_n;
+
+  assign pass_reset_n = reset_n & ok_n;
+
+  always_ff @(posedge clk or negedge pass_reset_n) begin
+    if (!pass_reset_n) pass <= 1'b0;
+    else if (state == COUNT && !trip_sync[1] && total <= {1'b0, limit} && timer == TIMER_BITS'(COUNT_CYCLES - 1)) pass <= 1'b1;
   end
 
 endmodule
