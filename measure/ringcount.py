@@ -3,7 +3,11 @@
 An exit is G - GF rising through +10 mV or falling through -10 mV; the same side re-arms once the
 difference is back inside by the hysteresis, as the window comparator does. The top bench writes
 `wrdata top.dat v(g) v(gf)` and, in top.par, the sequencer's latched `count`, and `fire_s` and
-`done_s`, the times that bound its counting window. The count saturates as COUNT does.
+`done_s`, the times at which FIRE and DONE rose. The sequencer counts from FIRE to DONE, which comes
+at the end of its 200 us window for a count within LIMIT and on the clock at which the count passes
+LIMIT for a bad part. An exit reaches the count two to three clocks after the comparator's edge,
+through the synchroniser, so the transient is counted over the same interval moved two clocks
+(200 ns) earlier: the exit that ends a bad part's count is in it, one too late to be counted is not.
 
 The window rows let each edge sit anywhere from 7 to 13 mV. The same transient is also counted
 against edges of 7 and 13 mV, with the hysteresis scaled in proportion: a good part must still pass
@@ -19,7 +23,8 @@ from measure.wrdata import MeasureError, read_columns, read_settings
 
 THRESHOLD = 0.010
 HYSTERESIS = 0.003
-SATURATION = 31
+COUNT_MAX = 31  # COUNT[4:0]
+SYNCHRONISER = 200e-9  # two clocks of the tester's 10 MHz
 SPREAD_EDGES = (0.007, 0.013)
 
 
@@ -50,15 +55,18 @@ def window_exits(times, differences, start, stop, threshold=THRESHOLD, hysteresi
 def main(folder):
     times, (gate, filtered) = read_columns(Path(folder, "top.dat"), 2, transient=True)
     latched, start, stop = read_settings(Path(folder, "top.par"), ["count", "fire_s", "done_s"])
-    if latched != int(latched) or not 0 <= latched <= SATURATION:
-        raise MeasureError(f"the latched count {latched:g} is not a count of 0 to {SATURATION}")
+    if latched != int(latched) or not 0 <= latched <= COUNT_MAX:
+        raise MeasureError(f"the latched count {latched:g} is not a count of 0 to {COUNT_MAX}")
+    if not start < stop:
+        raise MeasureError(f"DONE at {stop:g} s is not after FIRE at {start:g} s")
+    start, stop = start - SYNCHRONISER, stop - SYNCHRONISER
     differences = [g - f for g, f in zip(gate, filtered)]
-    counted = min(window_exits(times, differences, start, stop), SATURATION)
+    counted = window_exits(times, differences, start, stop)
     print(f"ring_count = {counted}")
     print(f"count_error = {abs(counted - int(latched))}")
     for edge in SPREAD_EDGES:
         spread = window_exits(times, differences, start, stop, edge, HYSTERESIS * edge / THRESHOLD)
-        print(f"ring_count_{round(edge * 1e3)}mv = {min(spread, SATURATION)}")
+        print(f"ring_count_{round(edge * 1e3)}mv = {spread}")
 
 
 if __name__ == "__main__":

@@ -218,6 +218,27 @@ def test_ring_counted_at_the_window_rows_edges(tmp_path, capsys):
         "ring_count = 4", "count_error = 0", "ring_count_7mv = 5", "ring_count_13mv = 3"]
 
 
+def test_ring_counted_two_clocks_before_fire_and_done(tmp_path, capsys):
+    # exits at 1.0, 3.0 and 5.0 us; FIRE at 1.1 us and DONE at 5.1 us: the interval, moved 200 ns
+    # earlier for the synchroniser, holds the first two and not the third
+    rows = []
+    for step in range(0, 601):
+        time = step * 1e-8
+        lobe = any(abs(time - centre) < 0.1e-6 for centre in (1.05e-6, 3.05e-6, 5.05e-6))
+        rows.append(f"{time:.9e} {0.02 if lobe else 0.0} {time:.9e} 0.0")
+    (tmp_path / "top.dat").write_text("\n".join(rows) + "\n")
+    (tmp_path / "top.par").write_text("count = 2\nfire_s = 1.1e-06\ndone_s = 5.1e-06\n")
+    ringcount.main(tmp_path)
+    assert capsys.readouterr().out.split("\n")[:2] == ["ring_count = 2", "count_error = 0"]
+
+
+def test_done_before_fire_fails(tmp_path):
+    shutil.copy(CASES / "ring.dat", tmp_path / "top.dat")
+    (tmp_path / "top.par").write_text("count = 4\nfire_s = 1.9e-05\ndone_s = 1e-06\n")
+    with pytest.raises(MeasureError):
+        ringcount.main(tmp_path)
+
+
 # FILES
 
 @pytest.mark.parametrize("text", ["", "\n\n", "1 2\n", "1.0 2.0\nx y\n", "1 2 3\n2 3 4\n", "1 nan\n2 3\n", "2 1\n1 1\n2 1\n", "1 1\n1 2\n"])
