@@ -10,7 +10,7 @@ BUILD := build
 NETLISTS := $(LEAVES:%=$(BUILD)/cells/%.spice)
 COSIM := $(BUILD)/sim/sequencer.vvp
 
-.PHONY: all setup netlists rtl model test signoff check top sweep-cap sweep-model plots characteristics clean
+.PHONY: all setup netlists rtl model test signoff check top seeds sweep-cap sweep-model plots characteristics clean
 
 all: netlists rtl gds model
 
@@ -73,8 +73,13 @@ check: test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+# THE REGULATOR'S MAIN JOB AT TT
+# Two runs of the top bench side by side: the 1 uF part (start-up, regulation, a passing test) and
+# the out-of-window 40 nF part (a failing test, ended early), from signoff/ldo.toml's rows
+# regulation_typical and testmode_fails_bad_cap; doc/plot_top.py draws doc/top_tt.png from them.
 top: all
-	signoff sim signoff/ldo.toml top --corner tt
+	$(PYTHON) benches/top_set.py $(BUILD)/top_short.toml regulation_typical testmode_fails_bad_cap
+	signoff sim $(BUILD)/top_short.toml top --corner tt -j 2 --out $(BUILD)/signoff/top_short
 	$(PYTHON) doc/plot_top.py
 
 # LONGER SWEEPS, RECORDED IN doc/
@@ -85,6 +90,22 @@ sweep-cap: all
 
 sweep-model: all
 	$(PYTHON) doc/model_sweep.py $(CORES)
+
+# The out-of-window part under mismatch (signoff/ldo.toml's row bad_cap_mismatch_fails) over more
+# draws: SAMPLES samples at each of the three corners for each of the fixed SEEDS, each draw in its
+# own folder; doc/seed_run.py writes every sample's verdict, misses too, into doc/seed_run.md.
+SEEDS := 2 3 4
+SAMPLES := 5
+
+seeds: all
+	$(PYTHON) benches/top_set.py $(BUILD)/top_seeds.toml bad_cap_mismatch_fails
+	@mkdir -p $(BUILD)/signoff
+	for seed in $(SEEDS); do \
+	  signoff sim $(BUILD)/top_seeds.toml top --samples $(SAMPLES) --seed $$seed -j $(CORES) \
+	    --out $(BUILD)/signoff/seeds/$$seed > $(BUILD)/signoff/seeds_$$seed.log 2>&1; \
+	  echo "seed $$seed: signoff sim exit $$?" >> $(BUILD)/signoff/seeds_$$seed.log; \
+	done
+	$(PYTHON) doc/seed_run.py $(SAMPLES) $(SEEDS)
 
 # The datasheet's curves (doc/curve_*.png) from the runs that `make check` leaves in
 # build/signoff/ldo; the script stops with a message where a run it needs is missing.

@@ -90,12 +90,13 @@ Cfire fire 0 10f
 .control
 set num_threads=1
 save i(vvin) v(vout) v(xcore.g) v(xcore.gf) v(fire) v(done) v(pass) v(count0) v(count1) v(count2) v(count3) v(count4) v(hi) v(lo) v(rstn)
-* The run ends at TM + 245 us, or earlier once the verdict has been read: DONE high with the VOUT
-* monitor high (below 0.5 V the logic's outputs are no levels, and the bench wrapper shows the worst
-* ones), then 2 us more, 20 clocks, over which the verdict must hold; it is read at the run's end.
+* The run ends at TM + 245 us, or earlier once the verdict can be read: DONE high with VOUT, the
+* logic's supply, above 0.6 V, the tester's threshold (below 0.5 V the outputs are no levels, and the
+* bench wrapper shows the worst ones), then 2 us more, 20 clocks, over which the verdict must hold.
+* It is read at the run's end, again only with VOUT above 0.6 V.
 let t_stop = ttm + 245u
 let t_pre = ttm - 10u
-stop when v(done) > 0.6 when v(rstn) > 0.6
+stop when v(done) > 0.6 when v(vout) > 0.6
 tran 5n $&t_stop 0 20n
 let t_halt = time[length(time) - 1]
 if t_halt < t_stop - 1n
@@ -109,11 +110,11 @@ let fire_s = -1
 let done_s = -1
 meas tran fire_s when v(fire)=0.6 rise=1 td=$&ttm
 meas tran done_s when v(done)=0.6 rise=1 td=$&ttm
-* THE VERDICT AT THE RUN'S END, with the monitor high
+* THE VERDICT AT THE RUN'S END
 let last = length(time) - 1
 let bits = (v(count0)[last] gt 0.6) + 2*(v(count1)[last] gt 0.6) + 4*(v(count2)[last] gt 0.6) + 8*(v(count3)[last] gt 0.6) + 16*(v(count4)[last] gt 0.6)
 let verdict = v(pass)[last] gt 0.6
-let finished = (v(done)[last] gt 0.6) * (v(rstn)[last] gt 0.6)
+let finished = (v(done)[last] gt 0.6) * (v(vout)[last] gt 0.6)
 let passed = finished * verdict
 let failed = finished * (1 - verdict)
 echo "passed = $&passed"

@@ -1,6 +1,6 @@
 """Plots VOUT and the pass gate G of the top bench's runs at tt into doc/top_tt.png.
 
-Reads build/signoff/ldo.sim.top/spec/top/{tt,tt_badcap_1}/top_plot.dat, written by `make top`.
+Reads build/signoff/top_short/spec/top/{tt,tt_badcap_1}/top_plot.dat, written by `make top`.
 """
 
 import sys
@@ -11,8 +11,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-RUNS = Path("build/signoff/ldo.sim.top/spec/top")
-CASES = [("tt", "1 uF, 0.1 ohm"), ("tt_badcap_1", "out-of-window 40 nF, 0.15 ohm")]
+RUNS = Path("build/signoff/top_short/spec/top")
+CASES = [("tt", "1 uF, 0.1 ohm, TM at 205 us"), ("tt_badcap_1", "out-of-window 40 nF, 0.15 ohm, TM at 60 us")]
 
 
 def read(path):
@@ -29,7 +29,7 @@ def read(path):
 
 
 def main():
-    figure, axes = plt.subplots(2, len(CASES), figsize=(9, 4.8), sharex=True, squeeze=False)
+    figure, axes = plt.subplots(2, len(CASES), figsize=(9, 4.8), sharex="col", squeeze=False)
     for column, (name, label) in enumerate(CASES):
         path = RUNS / name / "top_plot.dat"
         if not path.is_file():
@@ -48,7 +48,7 @@ def main():
     axes[0][0].set_ylabel("VOUT (V)")
     axes[1][0].set_ylabel("G, FIRE, DONE, RSTN (V)")
     axes[1][0].legend(fontsize=7, loc="lower left")
-    figure.suptitle("Top bench at tt, schematic with the extracted amplifier: EN at 5 us, TM at 205 us, 0.1 mA load", fontsize=10)
+    figure.suptitle("Top bench at tt, schematic with the extracted amplifier: EN at 5 us, 0.1 mA load", fontsize=10)
     figure.tight_layout()
     figure.savefig("doc/top_tt.png", dpi=80)
 

@@ -442,3 +442,21 @@ folding nodes' lag away from balance and the line's own effect at low frequency,
 has (the gain falls as the line follows the load) without the fold's rise that offsets it above the
 line's corner in the transistors. The model's counts in the test (doc/model_sweep.csv) are
 accordingly low: 24 against 31 with 40 nF, 4 against 8 with 100 nF at tt (`make sweep-model`).
+
+## The out-of-window part under mismatch latched no verdict
+
+With mismatch at tt, the out-of-window part's ring grew into a limit cycle after FIRE in some
+samples (VOUT 0.93 to 1.44 V), and more often at ss_cold. The VOUT monitor held the sequencer in
+reset at each trough below 0.96 V, the sequence restarted, and no DONE came: the tester's "no DONE
+is a fail" caught the part, with no verdict or count latched.
+
+- Cause: the monitor reset the whole sequencer at any time, so its trip erased what the count had
+  found.
+- Fix: the monitor restarts the sequence only until FIRE has risen. After it, a trip clears PASS at
+  once and latches DONE with PASS low, which only TM low clears, and the count stops as soon as it
+  passes LIMIT (rtl/sequencer.sv). Flops that lose their supply below 0.5 V may come back in any
+  state; the monitor, low while VOUT comes back through 0.5 to 0.96 V, then either restarts the
+  sequence or latches the fail, and clears PASS in both cases (benches/sequencer_tb.sv writes in the
+  worst states). Rerun with 5 samples at each corner (row bad_cap_mismatch_fails), three of the five
+  samples at tt latched the fail by the monitor's trip 5 to 6 us after FIRE (VOUT down to 0.93 V),
+  with a count of 0; the others by the count passing LIMIT (doc/seed_run.md for more draws).
