@@ -36,10 +36,12 @@ set_input_delay -clock clk -min 2.0 [get_ports {limit[*]}]
 set_output_delay -clock clk -max [expr {0.3 * $clk_period}] [get_ports {fire done pass count[*]}]
 set_output_delay -clock clk -min 0.0 [get_ports {fire done pass count[*]}]
 
-# TM and VOUT_OK assert the reset at once, with no clock (the monitor runs from VIN), and their
-# release is taken into clk's domain by the two-flop reset synchroniser, whose first flop may go
-# metastable: no recovery or removal check of clk binds them. They keep a bound instead, 10 ns from
-# either pin to the synchroniser's resets, and no hold check.
+# TM and VOUT_OK assert resets at once, with no clock (the monitor runs from VIN), and their
+# release is taken into clk's domain by two-flop reset synchronisers (TM's own, and the sequence's,
+# which VOUT_OK resets only until FIRE), whose first flops may go metastable: no recovery or removal
+# check of clk binds them. After FIRE, VOUT_OK low resets the trip flop ok_n, whose release changes
+# nothing (its D is its own Q once FIRE has risen). They keep a bound instead, 10 ns from either pin
+# to the resets they reach, and no hold check.
 set_input_delay -clock clk 0.0 [get_ports {tm vout_ok}]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports {tm vout_ok}]
 set_false_path -hold -from [get_ports {tm vout_ok}]
