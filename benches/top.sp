@@ -149,7 +149,7 @@ if (fire_s gt 0) and (done_s gt fire_s + 195u)
   echo "step_ma = $&step_ma"
 end
 wrdata top.dat v(xcore.g) v(xcore.gf)
-wrdata top_plot.dat v(vout) v(xcore.g) v(fire) v(done) v(rstn)
+wrdata top_plot.dat v(vout) v(xcore.g) v(fire) v(done) v(rstn) v(hi) v(lo)
 echo "count = $&bits" > top.par
 if fire_s gt 0
   echo "fire_s = $&fire_s" >> top.par

@@ -21,8 +21,8 @@ def read(path):
         words = line.split()
         if words:
             rows.append([float(word) for word in words])
-    if len(rows) < 2 or any(len(row) != 10 for row in rows):
-        sys.exit(f"plot_top: {path} is not the top bench's five-vector wrdata file")
+    if len(rows) < 2 or any(len(row) != 14 for row in rows):
+        sys.exit(f"plot_top: {path} is not the top bench's seven-vector wrdata file")
     step = max(1, len(rows) // 20000)
     rows = rows[::step]
     return [[row[index] for row in rows] for index in (0, 1, 3, 5, 7, 9)]

@@ -31,8 +31,8 @@ def vout_after(path, start):
     low = high = None
     for line in path.read_text().splitlines():
         words = line.split()
-        if len(words) != 10:
-            sys.exit(f"seed_run: {path} is not the top bench's five-vector wrdata file")
+        if len(words) != 14:
+            sys.exit(f"seed_run: {path} is not the top bench's seven-vector wrdata file")
         time, vout = float(words[0]), float(words[1])
         if time >= start:
             low = vout if low is None else min(low, vout)
