@@ -24,7 +24,10 @@ Dload 0 vout dload
 * OPERATING POINT
 * Gmin and source stepping fail at 5 mA and cold and leave every node at NaN, from which ngspice's
 * transient fallback cannot start, so the stepping is skipped and the operating point is taken
-* from that transient, started with VOUT at its regulated level.
+* from that transient on purpose, at every corner (run at 5 mA, signoff sim, extracted amplifier:
+* tt, ss_cold and ff_hot each took the transient, once for each of the two AC runs): 1 ms at
+* 0.2 us steps from VOUT at its regulated level, settled (at ss_cold and 5 mA, 400 us, 700 us and
+* 1.5 ms of it gave VOUT 1.1943603 V and G 0.5911558 V, alike to 4 nV).
 .option reltol=1e-4
 .nodeset v(vout)=1.2
 .control

@@ -90,24 +90,44 @@ What the test mode finds, over capacitors and ESR:
 3. Start the 10 MHz clock, set LIMIT, and raise TM at least 1 us after the clock starts.
 4. The sequencer leaves reset and waits 400 clocks (40 us) for the comparator and filter to settle.
    It then turns on the 2 mA sink (FIRE) and counts each exit of the pass gate G from its filtered
-   copy GF beyond ±10 mV for 2,000 clocks (200 us).
-5. The sink turns off and DONE rises. PASS is high when COUNT is at most LIMIT. Read DONE, PASS
-   and COUNT[4:0], then lower TM, which clears the sequencer.
+   copy GF beyond ±10 mV for 2,000 clocks (200 us), or until the count passes LIMIT.
+5. Poll DONE. It rises in one of three ways, and FIRE has fallen with it:
+   - the window has ended with COUNT at most LIMIT: PASS is high (a good part, 240.4 us after TM);
+   - COUNT has passed LIMIT: PASS is low and COUNT is LIMIT + 1 (LIMIT + 2 if two exits fell in one
+     clock), on the clock at which it passed (a bad part, some microseconds after FIRE);
+   - VOUT fell below the monitor's 0.96 V after FIRE: PASS is low and COUNT holds what was counted.
+   Read PASS and COUNT[4:0] at least 2 us (20 clocks) after DONE rose, with VOUT above 0.6 V, then
+   lower TM, which clears DONE, PASS and COUNT. Nothing else clears a latched verdict.
 6. A part whose DONE has not risen 300 us after TM rose has failed, whatever PASS shows.
+
+The test takes, from TM rising, 240.4 us and the read for a good part, and for the 40 nF part 56.7 us
+at tt (DONE 16.3 us after FIRE; top bench, nominal, TM at 60 us). With mismatch, DONE came 5.2 to
+18.5 us after FIRE over 5 samples at each of tt, ss_cold and ff_hot (bad_cap_mismatch_fails, the
+draw of the README's run; doc/seed_run.md has more draws): under 60 us from TM in every sample,
+against the 240 us that the whole window took before the early verdict.
 
 LIMIT is 5. In the top bench the in-window parts count 0 or 1 exit at tt, ss_cold and ff_hot with
 the nominal window. Counted on the same transients against edges of 7 mV and with the sink 25 %
-high (2.5 mA), they count at most 2. The 40 nF part counts 31, the counter's top, at all three
-corners with the nominal window, and at least 27 with 13 mV edges and the sink 25 % low (1.5 mA).
-These counts come from the top bench (schematic with the extracted amplifier) in the CI run named
-in the README. Over capacitors at tt with 0.15 ohm, the test mode fails 40 to 100 nF and passes
-150 nF and above (doc/capacitor_sweep.png): it finds a part some ten or more times too small, not a
-part just outside the 0.8 to 1.2 uF window.
+high (2.5 mA), they count at most 2. The 40 nF part passes LIMIT and latches its fail with a count
+of 6 at all three corners with the nominal window. With LIMIT set to 15 for the run, so that the
+count goes on, it counts at least SPREAD_BAD_13 exits against 13 mV edges with the sink 25 % low
+(1.5 mA) before its early fail (spread_bad_count). These counts come from the top bench (schematic
+with the extracted amplifier); the in-window counts from the CI run named in the README, the 40 nF
+part's from `signoff sim` runs of the early verdict (see the README). Over capacitors at tt with
+0.15 ohm, the full-window count of the earlier sequencer failed 40 to 100 nF and passed 150 nF and
+above (doc/capacitor_sweep.png): the test finds a part some ten or more times too small, not a part
+just outside the 0.8 to 1.2 uF window.
 
-The logic is held in reset while VOUT is below 0.96 V (0.958 to 0.960 V at every corner and
-crossing, vout_mon bench), by a monitor supplied from VIN. If a part with no output capacitor is
-enabled despite step 1, FIRE collapses VOUT, the sequence starts again after each collapse, and
-DONE never rises, so step 6 rejects it.
+The logic is supplied from VOUT, and its flops hold their state down to 0.5 V. Until FIRE, a
+monitor supplied from VIN holds the sequence in reset while VOUT is below 0.96 V (0.958 to 0.960 V
+at every corner and crossing, vout_mon bench), and the settle wait starts again once VOUT is back.
+Once FIRE has risen, the monitor's trip latches the fail instead. With mismatch, some samples of
+the 40 nF part swing VOUT down to 0.93 V within 5 to 6 us of FIRE, and latch their fail that way
+with a count of 0 (three of five at tt and at ss_cold). If a part with no output capacitor is
+enabled despite step 1, FIRE collapses VOUT; the monitor latches the fail, and if VOUT fell below
+0.5 V the flops may come back in any state, but the monitor, low while VOUT recovers, then either
+restarts the sequence or latches the fail, and PASS is low in both cases, so step 5 or step 6
+rejects the part (top bench with 100 pF: DONE with PASS low 0.13 us after FIRE at tt).
 
 ## Typical figures
 
