@@ -30,9 +30,9 @@ Dload 0 vout dload
 .nodeset v(vout)=1.2
 * The point at 1 mA converges by dynamic gmin stepping from the nodeset, without ngspice's transient
 * fallback, at tt, ss_cold and ff_hot and at each one's four crossings of 1.6 and 1.8 V with -20 and
-* 110 C (signoff sim, extracted amplifier, nominal), and in 10 mismatch samples at ss_cold and 16
-* at tt's crossings; the DC sweep then follows the load from it. optran keeps the fallback, a 1 ms
-* transient, for a sample that the stepping would not solve.
+* 110 C (signoff sim, extracted amplifier, nominal), and in 10 mismatch samples at ss_cold and 15 at
+* tt with -20 C (1.6 and 1.8 V); the DC sweep then follows the load from it. optran keeps the
+* fallback, a 1 ms transient, for a sample that the stepping would not solve.
 .control
 set num_threads=1
 optran 1 1 1 0.2u 1m 0
