@@ -90,20 +90,34 @@ Cfire fire 0 10f
 .control
 set num_threads=1
 save i(vvin) v(vout) v(xcore.g) v(xcore.gf) v(fire) v(done) v(pass) v(count0) v(count1) v(count2) v(count3) v(count4) v(hi) v(lo) v(rstn)
-* The run ends at TM + 245 us, or earlier once the verdict can be read: DONE high with VOUT, the
-* logic's supply, above 0.6 V, the tester's threshold (below 0.5 V the outputs are no levels, and the
-* bench wrapper shows the worst ones), then 2 us more, 20 clocks, over which the verdict must hold.
-* It is read at the run's end, again only with VOUT above 0.6 V.
+* The run ends at TM + 245 us, or earlier once the verdict has been read: after TM, DONE high with
+* VOUT, the logic's supply, above 0.6 V, the tester's threshold, then 2 us more, 20 clocks, over which
+* it must hold; the read is at that run's end. Below 0.5 V the outputs are no levels (the bench
+* wrapper shows the worst ones, and passes them on 25 ns late), so a read that finds DONE low or
+* VOUT below 0.6 V waits for the next DONE.
 let t_stop = ttm + 245u
 let t_pre = ttm - 10u
-stop when v(done) > 0.6 when v(vout) > 0.6
+stop when v(done) > 0.6 when v(vout) > 0.6 when time > $&ttm
 tran 5n $&t_stop 0 20n
-let t_halt = time[length(time) - 1]
-if t_halt < t_stop - 1n
-  let t_read = t_halt + 2u
+let t_end = time[length(time) - 1]
+let reads = 0
+while (t_end < t_stop - 1n) and (reads < 20)
+  let t_read = t_end + 2u
   delete all
   stop when time > $&t_read
   resume
+  let last = length(time) - 1
+  let t_end = time[last]
+  let reads = reads + 1
+  if (v(done)[last] gt 0.6) and (v(vout)[last] gt 0.6)
+    break
+  end
+  if t_end < t_stop - 1n
+    delete all
+    stop when v(done) > 0.6 when v(vout) > 0.6
+    resume
+    let t_end = time[length(time) - 1]
+  end
 end
 * a failed meas keeps its old value: the two times are primed with an impossible one
 let fire_s = -1
