@@ -236,10 +236,49 @@ more of about a minute and a half; the flow bench about a minute. Before the tes
 into the sequencer's Verilog wrapper, each top run took about 530 s and the clean-clone CI run of
 5dafc32 took 55 minutes.
 
+The top bench then spent 205 us of start-up before TM in every run and ran to TM + 245 us whatever
+the verdict. Now the sequencer latches a bad part's fail as soon as its count passes LIMIT, or the
+VOUT monitor trips after FIRE; the deck ends a run 2 us after DONE has been read with VOUT above
+0.6 V; and the rows that read no start-up figure raise TM earlier: the 40 nF part's runs at 60 us
+(the deck's own default for badcap = 1), the 100 pF row at 25 us and the in-window spread rows at
+100 us (their `ttm` condition). Each condition of the top bench at tt, one run at a time, before
+(commit 282a766, `signoff sim signoff/ldo.toml top --corner tt -j 1`) and after (this tree, a
+configuration with that condition's row alone, `signoff sim ... top --corner tt -j 1`), on the
+schematic with the extracted amplifier. The machine was shared with other work (load 9 to 12 on
+8 cores), so the times are up to about twice an idle machine's, and the same run took 86 to 194 s
+on different occasions:
+
+| condition (rows) | simulated, before | before | simulated, after | after |
+|---|---|---|---|---|
+| 1 uF, 0.1 ohm (regulation_typical, step_in_circuit) | 450 us | 89 s | 447 us | 103 s |
+| 0.8 uF, 10 mohm (regulation, startup, testmode_passes, testmode_count) | 450 us | 194 s | 447 us | 103 s |
+| 0.8 uF, 300 mohm (same rows) | 450 us | 113 s | 447 us | 90 s |
+| 1.2 uF, 10 mohm (same rows) | 450 us | 96 s | 447 us | 86 s |
+| 1.2 uF, 300 mohm (same rows) | 450 us | 112 s | 447 us | 92 s |
+| 40 nF (testmode_fails_bad_cap, testmode_count_bad_cap) | 450 us | 271 s | 119 us | 58 s |
+| 40 nF, sink 1.5 mA (spread_bad_count; LIMIT 15 after) | 450 us | 503 s | 134 us | 81 s |
+| 0.8 uF, 10 mohm, sink 2.5 mA (spread_good_count) | 450 us | 96 s | 342 us | 84 s |
+| 0.8 uF, 300 mohm, sink 2.5 mA (spread_good_count) | 450 us | 190 s | 342 us | 76 s |
+| 1.2 uF, 10 mohm, sink 2.5 mA (spread_good_count) | 450 us | 94 s | 342 us | 85 s |
+| 1.2 uF, 300 mohm, sink 2.5 mA (spread_good_count) | 450 us | 190 s | 342 us | 82 s |
+| 100 pF (no_capacitor_never_passes) | 450 us | 1,083 s | 68 us | 172 s |
+| all twelve | | 3,031 s | | 1,112 s |
+
+The new row bad_cap_mismatch_fails adds 15 runs of the 40 nF part with mismatch (5 samples at each
+corner), 736 s in all on one core of the same machine (about 49 s each). At tt the twelve
+conditions and the row's five samples take about 1,360 s against 3,031 s, and the longest run 172 s (the
+100 pF part, 222 s in another run) against 1,083 s, well inside 7.5 minutes. The in-window parts still
+run their whole 200 us window after the 205 us start-up, so the 24 runs with 0.8 and 1.2 uF remain
+the bulk of the top bench: about 85 to 105 s each here. The whole CI has not been rerun on this
+tree; the drawn pass stage's extraction will add about 250 finger devices to every bench that
+includes the core.
+
 ![VOUT and G in the top bench at tt](doc/top_tt.png)
 
-The plot is from `make top` with the benches of 2f1dbaf (schematic with the extracted amplifier):
-left the 1 uF part, which passes; right the 40 nF part, which rings and fails.
+The plot is from `make top` on this tree (schematic with the extracted amplifier): left the 1 uF
+part, which passes at the end of its window; right the 40 nF part with TM at 60 us, which latches
+its fail 16 us after FIRE, when its count passes LIMIT, and ends the run 2 us later. `make top` runs
+the two side by side, in RUN_TIME on the shared machine.
 
 ## Getting started
 
@@ -248,7 +287,7 @@ module, Magic and Netgen (which `signoff` drives for the drawn amplifier), the I
 PDK_ROOT (default /opt/pdk) and `signoff`, the project's sign-off tool, which must be installed.
 Two commands do everything on a fresh machine:
 
-    make setup top      # the whole circuit at tt: start-up, regulation, test mode, doc/top_tt.png
+    make setup top      # the whole circuit at tt, two runs side by side: start-up, regulation, a pass and a fail, doc/top_tt.png
     make setup check    # the tests and the whole sign-off, as CI runs them (.ci/run)
 
 `make check` runs the tests (pytest), then `signoff run` on every configuration in signoff/
