@@ -68,7 +68,7 @@ EXTRACTED_AMPLIFIER = "schematic, extracted amplifier"
 # The `at` parameters: the words before a value, and the unit after its SPICE suffix.
 PARAMETERS = {
     "iload": ("load", "A"), "cout": ("Cout", "F"), "esr": ("ESR", "ohm"), "vdd": ("VIN", "V"),
-    "temp": ("", "C"), "dsink": ("step sink", "A"),
+    "temp": ("", "C"), "dsink": ("step sink", "A"), "ttm": ("TM at", "s"), "tester_limit": ("LIMIT", ""),
 }
 SIGNED = {"dsink"}  # a change from the nominal, printed with its sign
 SWITCHES = {
