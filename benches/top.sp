@@ -6,8 +6,9 @@
 .param cx={badcap>0.5?cbad:cout}
 .param rx={badcap>0.5?rbad:esr}
 * TM at ttm: 205 us, the start-up limit after EN, wherever a row reads a start-up figure. The
-* out-of-window part's rows read none, so its runs raise TM at 60 us, once VOUT has settled (40 nF
-* starts within 20 us at every corner), and other rows that read none may set ttm themselves. The
+* out-of-window part's rows read none, so its runs raise TM at 60 us: its VOUT is above 1.1 V from
+* 13 to 20 us (ff_hot to ss_cold) and then moves between 1.18 and 1.31 V in the slow relaxation at
+* 0.1 mA that it also shows at 205 us. Other rows that read none may set ttm themselves. The
 * start-up figures are printed only with TM at 200 us after EN or later.
 .param ten=5u ttm={badcap>0.5?60u:205u}
 .csparam ten={ten}
