@@ -100,34 +100,37 @@ What the test mode finds, over capacitors and ESR:
    lower TM, which clears DONE, PASS and COUNT. Nothing else clears a latched verdict.
 6. A part whose DONE has not risen 300 us after TM rose has failed, whatever PASS shows.
 
-The test takes, from TM rising, 240.4 us and the read for a good part, and for the 40 nF part 56.7 us
-at tt (DONE 16.3 us after FIRE; top bench, nominal, TM at 60 us). With mismatch, DONE came 5.2 to
-18.5 us after FIRE over 5 samples at each of tt, ss_cold and ff_hot (bad_cap_mismatch_fails, the
-draw of the README's run; doc/seed_run.md has more draws): under 60 us from TM in every sample,
-against the 240 us that the whole window took before the early verdict.
+The test takes, from TM rising, 240.4 us and the read for a good part, and for the 40 nF part 53.7 to
+56.7 us (DONE 13.3, 16.3 and 15.8 us after FIRE at ff_hot, tt and ss_cold; top bench, nominal, TM at
+60 us). With mismatch, DONE came 5.2 to 18.5 us after FIRE over 5 samples at each of tt, ss_cold and
+ff_hot (row bad_cap_mismatch_fails, signoff's own draw, `signoff sim` on the schematic with the
+extracted amplifier; doc/seed_run.md has more draws): under 60 us from TM in every sample, against
+the 240 us that the whole window took before the early verdict.
 
 LIMIT is 5. In the top bench the in-window parts count 0 or 1 exit at tt, ss_cold and ff_hot with
 the nominal window. Counted on the same transients against edges of 7 mV and with the sink 25 %
 high (2.5 mA), they count at most 2. The 40 nF part passes LIMIT and latches its fail with a count
 of 6 at all three corners with the nominal window. With LIMIT set to 15 for the run, so that the
-count goes on, it counts at least SPREAD_BAD_13 exits against 13 mV edges with the sink 25 % low
-(1.5 mA) before its early fail (spread_bad_count). These counts come from the top bench (schematic
-with the extracted amplifier); the in-window counts from the CI run named in the README, the 40 nF
-part's from `signoff sim` runs of the early verdict (see the README). Over capacitors at tt with
-0.15 ohm, the full-window count of the earlier sequencer failed 40 to 100 nF and passed 150 nF and
-above (doc/capacitor_sweep.png): the test finds a part some ten or more times too small, not a part
-just outside the 0.8 to 1.2 uF window.
+count goes on, it counts 17 exits against 13 mV edges with the sink 25 % low (1.5 mA) before its
+early fail at 16, at each of the three corners (spread_bad_count). These counts come from the top
+bench (schematic with the extracted amplifier): the in-window parts' from the CI run named in the
+README (TM at 205 us) and again at tt with TM at 100 us, as the spread rows now run, with the same
+counts; the 40 nF part's from `signoff sim` runs of the early verdict. Over capacitors at tt with
+0.15 ohm, the earlier sequencer's full-window count failed 40 to 100 nF and passed 150 nF and above
+(doc/capacitor_sweep.png): the test finds a part some ten or more times too small, not a part just
+outside the 0.8 to 1.2 uF window.
 
 The logic is supplied from VOUT, and its flops hold their state down to 0.5 V. Until FIRE, a
 monitor supplied from VIN holds the sequence in reset while VOUT is below 0.96 V (0.958 to 0.960 V
 at every corner and crossing, vout_mon bench), and the settle wait starts again once VOUT is back.
 Once FIRE has risen, the monitor's trip latches the fail instead. With mismatch, some samples of
-the 40 nF part swing VOUT down to 0.93 V within 5 to 6 us of FIRE, and latch their fail that way
-with a count of 0 (three of five at tt and at ss_cold). If a part with no output capacitor is
-enabled despite step 1, FIRE collapses VOUT; the monitor latches the fail, and if VOUT fell below
-0.5 V the flops may come back in any state, but the monitor, low while VOUT recovers, then either
-restarts the sequence or latches the fail, and PASS is low in both cases, so step 5 or step 6
-rejects the part (top bench with 100 pF: DONE with PASS low 0.13 us after FIRE at tt).
+the 40 nF part swing VOUT down to 0.91 to 0.95 V within 5 to 6 us of FIRE and latch their fail that
+way, with a count of 0 (three of five samples at tt and at ss_cold, none at ff_hot). If a part with
+no output capacitor is enabled despite step 1, FIRE collapses VOUT and the monitor latches the
+fail: with 100 pF, DONE rose with PASS low 0.10 to 0.16 us after FIRE at tt, ss_cold and ff_hot (top
+bench, TM at 25 us). Should VOUT fall below 0.5 V, the flops may come back in any state, but the
+monitor, low while VOUT recovers, then either restarts the sequence or latches the fail and clears
+PASS, so step 5 or step 6 rejects the part.
 
 ## Typical figures
 
