@@ -1,9 +1,11 @@
 """Writes doc/seed_run.md from `make seeds`: the out-of-window part under mismatch, every sample.
 
-Reads build/signoff/seeds/SEED/spec/top/CORNER_badcap_1_sample_N/ for each seed given: the top
+Reads build/signoff/seeds/SEED/spec/top/CORNER_badcap_1_sample_N/ for each seed given (signoff
+numbers a seed's samples from SEED * 10000 + 1): the top
 bench's printed verdict (run.log), FIRE and DONE (top.par) and VOUT after FIRE (top_plot.dat). A
 sample with no verdict, or with a pass, is a miss and is listed as one; a run that left no log is
-listed as not run. The script fails only where a folder holds a garbled file.
+listed as not run, as is each sample short of SAMPLES at a corner. The script fails only where a
+folder holds a garbled file.
 
     python3 doc/seed_run.py SAMPLES SEED [SEED ...]
 """
@@ -11,6 +13,7 @@ listed as not run. The script fails only where a folder holds a garbled file.
 import re
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 ROOT = Path("build/signoff/seeds")
@@ -40,11 +43,11 @@ def vout_after(path, start):
     return low, high
 
 
-def sample_row(seed, corner, sample):
-    folder = ROOT / str(seed) / "spec" / "top" / f"{corner}_badcap_1_sample_{sample}"
+def sample_row(seed, corner, folder):
+    sample = folder.name.rsplit("_", 1)[1]
     log = folder / "run.log"
     if not log.is_file():
-        return [str(seed), corner, str(sample), "not run", "", "", "", ""], False
+        return [str(seed), corner, sample, "not run", "", "", "", ""], False
     values = printed(log)
     settings = printed(folder / "top.par") if (folder / "top.par").is_file() else {}
     fire, done = settings.get("fire_s"), settings.get("done_s")
@@ -65,7 +68,16 @@ def sample_row(seed, corner, sample):
         if low is not None:
             swing = f"{low:.3f} to {high:.3f}"
     count_text = "" if count is None else str(int(count))
-    return [str(seed), corner, str(sample), verdict, how, count_text, timing, swing], verdict == "fail latched"
+    return [str(seed), corner, sample, verdict, how, count_text, timing, swing], verdict == "fail latched"
+
+
+def corner_rows(seed, corner, samples):
+    """Every sample folder of the seed at the corner, by its number, and a row for each one missing."""
+    folders = sorted((ROOT / str(seed) / "spec" / "top").glob(f"{corner}_badcap_1_sample_*"),
+                     key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
+    rows = [sample_row(seed, corner, folder) for folder in folders]
+    rows += [([str(seed), corner, "", "not run", "", "", "", ""], False)] * max(0, samples - len(folders))
+    return rows
 
 
 def main(samples, seeds):
@@ -73,26 +85,24 @@ def main(samples, seeds):
     rows, latched = [], 0
     for seed in seeds:
         for corner in CORNERS:
-            for sample in range(1, samples + 1):
-                row, good = sample_row(seed, corner, sample)
+            for row, good in corner_rows(seed, corner, samples):
                 rows.append(row)
                 latched += good
-    lines = [
-        "# The out-of-window part under mismatch, over more draws",
-        "",
-        "Written by doc/seed_run.py from `make seeds` (do not edit): signoff/ldo.toml's row",
-        "bad_cap_mismatch_fails (the 40 nF, 0.15 ohm part, badcap = 1, with mismatch, TM at 60 us,",
-        f"LIMIT = {LIMIT}) run with `signoff sim ... --samples {samples} --seed SEED` for each seed in",
-        f"{', '.join(str(seed) for seed in seeds)}, at tt, ss_cold and ff_hot, on the schematic with the",
-        f"extracted amplifier, at commit {commit or 'unknown'} (the tree may hold uncommitted edits).",
-        "The row itself runs 5 samples of signoff's own draw in CI; these draws add to it and gate",
-        "nothing. A miss, a sample with no latched fail, stays listed here.",
-        "",
-        f"{latched} of {len(rows)} samples latched the fail.",
-        "",
-        "| seed | corner | sample | verdict | by | COUNT | DONE after FIRE (us) | VOUT after FIRE (V) |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
+    intro = (
+        "Written by doc/seed_run.py from `make seeds` (do not edit): signoff/ldo.toml's row "
+        "bad_cap_mismatch_fails (the 40 nF, 0.15 ohm part, badcap = 1, with mismatch, TM at 60 us, "
+        f"LIMIT = {LIMIT}) run with `signoff sim ... --samples {samples} --seed SEED` for each seed in "
+        f"{', '.join(str(seed) for seed in seeds)}, at tt, ss_cold and ff_hot, on the schematic with the "
+        f"extracted amplifier, at commit {commit or 'unknown'} (the tree may hold uncommitted edits). "
+        "The row itself runs 5 samples of signoff's own draw in CI; these draws add to it and gate "
+        "nothing. A miss, a sample with no latched fail, stays listed here. A fail is latched by the "
+        "count passing LIMIT, or, with the count at LIMIT or below, by the VOUT monitor's trip after "
+        "FIRE. VOUT after FIRE is its range from FIRE to the run's end, 2 us after DONE was read."
+    )
+    lines = ["# The out-of-window part under mismatch, over more draws", "", textwrap.fill(intro, 100), "",
+             f"{latched} of {len(rows)} samples latched the fail.", "",
+             "| seed | corner | sample | verdict | by | COUNT | DONE after FIRE (us) | VOUT after FIRE (V) |",
+             "|---|---|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
     Path("doc/seed_run.md").write_text("\n".join(lines) + "\n")
     print(f"seed_run: {latched} of {len(rows)} samples latched the fail; doc/seed_run.md written")
