@@ -108,17 +108,17 @@ extracted amplifier; doc/seed_run.md has more draws): under 60 us from TM in eve
 the 240 us that the whole window took before the early verdict.
 
 LIMIT is 5. In the top bench the in-window parts count 0 or 1 exit at tt, ss_cold and ff_hot with
-the nominal window. Counted on the same transients against edges of 7 mV and with the sink 25 %
-high (2.5 mA), they count at most 2. The 40 nF part passes LIMIT and latches its fail with a count
-of 6 at all three corners with the nominal window. With LIMIT set to 15 for the run, so that the
-count goes on, it counts 17 exits against 13 mV edges with the sink 25 % low (1.5 mA) before its
-early fail at 16, at each of the three corners (spread_bad_count). These counts come from the top
-bench (schematic with the extracted amplifier): the in-window parts' from the CI run named in the
-README (TM at 205 us) and again at tt with TM at 100 us, as the spread rows now run, with the same
-counts; the 40 nF part's from `signoff sim` runs of the early verdict. Over capacitors at tt with
-0.15 ohm, the earlier sequencer's full-window count failed 40 to 100 nF and passed 150 nF and above
-(doc/capacitor_sweep.png): the test finds a part some ten or more times too small, not a part just
-outside the 0.8 to 1.2 uF window.
+the nominal window. Counted on the same transients against edges of 7 mV and with the sink 25 % high
+(2.5 mA), they count at most 2. The 40 nF part passes LIMIT and latches its fail with a count of 6
+at all three corners with the nominal window. With LIMIT set to 15 for the run, so that the count
+goes on, it counts 17 exits against 13 mV edges with the sink 25 % low (1.5 mA) before its early
+fail at 16, at each of the three corners (spread_bad_count). These counts come from the top bench
+(schematic with the extracted amplifier): the in-window parts' from the CI run named in the README
+(TM at 205 us) and again at tt and ss_cold with TM at 100 us, as the spread rows now run, with the
+same counts; the 40 nF part's from `signoff sim` runs of the early verdict. Over capacitors at tt
+with 0.15 ohm, the earlier sequencer's full-window count failed 40 to 100 nF and passed 150 nF and
+above (doc/capacitor_sweep.png): the test finds a part some ten or more times too small, not a part
+just outside the 0.8 to 1.2 uF window.
 
 The logic is supplied from VOUT, and its flops hold their state down to 0.5 V. Until FIRE, a
 monitor supplied from VIN holds the sequence in reset while VOUT is below 0.96 V (0.958 to 0.960 V
