@@ -34,14 +34,16 @@ Dload 0 vout dload
 * VOUT at its regulated level it ends on the point that a DC sweep of the load reaches. A 1 uF
 * branch that AC analysis does not see (1 Tohm there) keeps that transient off the limit cycle
 * with the out-of-window part.
-* Where the stepping fails, the point is that transient's on purpose: 1 ms at 0.1 us steps, settled
-* (at ss_cold, 5 mA, 0.8 uF, 10 mohm, 700 us and 1.5 ms of it gave VOUT 1.1943613 V and G 0.5911558 V,
-* alike to 3 nV). Run at 5 mA, 0.8 uF, 10 mohm (signoff sim, extracted amplifier): dynamic gmin
-* stepping converged at tt and ff_hot; at ss_cold gmin and source stepping failed and the transient
-* gave the point, once for each of the two AC runs. Nodesets on G, VE, VRF, the bias line, FB and
-* the gate filter, more gmin and source steps, a higher iteration limit and Newton from the
-* nodesets before stepping left ss_cold unsolved: the adaptive copy's loop folds the stepping's
-* path (doc/failures.md).
+* Where the stepping fails, the point is that transient's on purpose: 1 ms at 0.1 us steps,
+* settled (at ss_cold, 5 mA, 0.8 uF, 10 mohm, 700 us and 1.5 ms of it gave VOUT 1.1943613 V and G
+* 0.5911558 V, alike to 3 nV). Run by signoff sim (extracted amplifier): dynamic gmin stepping
+* converged at tt and ff_hot with 0.8 uF and 10 mohm at 5 mA and with the 40 nF part at 0.1 and
+* 2.1 mA, and at ss_cold at 0.1 and 1 mA and with the 40 nF part at 0.1 mA; at ss_cold at 5 mA and
+* with the 40 nF part at 2.1 mA gmin and source stepping failed and the transient gave the point,
+* once for each of the two AC runs. Nodesets on G, VE, VRF, the bias line, FB and the gate filter,
+* more gmin and source steps, a higher iteration limit and Newton from the nodesets before
+* stepping left ss_cold unsolved: the adaptive copy's loop folds the stepping's path
+* (doc/failures.md).
 .option rshunt=1e12
 .nodeset v(vout)=1.2
 Chold vout nhold 1u
