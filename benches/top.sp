@@ -30,8 +30,8 @@ Vtm tm_source 0 pwl 0 0 {ttm} 0 {ttm+5n} 1.2
 Rtm tm_source tm 50
 Ctm tm 0 20f
 * LIMIT = 5, from the spread runs: in-window parts count at most 2, the 40 nF part passes 5 within
-* its first microseconds. Each bit of {tester_limit} is 1.2 V or 0 (ngspice keeps the name limit for a
-* function of its own).
+* some microseconds of FIRE. Each bit of {tester_limit} is 1.2 V or 0 (ngspice keeps the name
+* limit for a function of its own).
 Vl0 l0_source 0 {1.2*(tester_limit-2*floor(tester_limit/2))}
 Vl1 l1_source 0 {1.2*(floor(tester_limit/2)-2*floor(tester_limit/4))}
 Vl2 l2_source 0 {1.2*(floor(tester_limit/4)-2*floor(tester_limit/8))}
