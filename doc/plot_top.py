@@ -36,6 +36,11 @@ def main():
             sys.exit(f"plot_top: {path} is missing; run make top")
         time, vout, gate, fire, done, reset = read(path)
         micro = [value * 1e6 for value in time]
+        # the logic runs from VOUT: below 0.5 V its outputs are no levels (the bench wrapper drives
+        # the worst ones, 25 ns late), so FIRE and DONE are drawn only above 0.6 V, as the top bench
+        # reads them
+        fire = [level if supply > 0.6 else float("nan") for level, supply in zip(fire, vout)]
+        done = [level if supply > 0.6 else float("nan") for level, supply in zip(done, vout)]
         axes[0][column].plot(micro, vout, linewidth=0.8)
         axes[0][column].axhspan(1.176, 1.224, color="0.9")
         axes[0][column].set_ylim(0, 1.4)
@@ -48,7 +53,8 @@ def main():
     axes[0][0].set_ylabel("VOUT (V)")
     axes[1][0].set_ylabel("G, FIRE, DONE, RSTN (V)")
     axes[1][0].legend(fontsize=7, loc="lower left")
-    figure.suptitle("Top bench at tt, schematic with the extracted amplifier: EN at 5 us, 0.1 mA load", fontsize=10)
+    figure.suptitle("Top bench at tt, schematic with the extracted amplifier: EN at 5 us, 0.1 mA load;\n"
+                    "FIRE and DONE drawn with VOUT, the logic's supply, above 0.6 V", fontsize=10)
     figure.tight_layout()
     figure.savefig("doc/top_tt.png", dpi=80)
 

@@ -278,7 +278,7 @@ includes the core.
 The plot is from `make top` on this tree (schematic with the extracted amplifier): left the 1 uF
 part, which passes at the end of its window; right the 40 nF part with TM at 60 us, which latches
 its fail 16 us after FIRE, when its count passes LIMIT, and ends the run 2 us later. `make top` runs
-the two side by side, in RUN_TIME on the shared machine.
+the two side by side: 92 s in all on the shared machine, the build already made.
 
 ## Getting started
 
