@@ -457,6 +457,8 @@ is a fail" caught the part, with no verdict or count latched.
   passes LIMIT (rtl/sequencer.sv). Flops that lose their supply below 0.5 V may come back in any
   state; the monitor, low while VOUT comes back through 0.5 to 0.96 V, then either restarts the
   sequence or latches the fail, and clears PASS in both cases (benches/sequencer_tb.sv writes in the
-  worst states). Rerun with 5 samples at each corner (row bad_cap_mismatch_fails), three of the five
-  samples at tt latched the fail by the monitor's trip 5 to 6 us after FIRE (VOUT down to 0.93 V),
-  with a count of 0; the others by the count passing LIMIT (doc/seed_run.md for more draws).
+  worst states). Rerun with 5 samples at each corner (row bad_cap_mismatch_fails, `signoff sim`,
+  schematic with the extracted amplifier), every sample latched the fail: three of the five at tt
+  and at ss_cold by the monitor's trip 5.2 to 6.3 us after FIRE (VOUT down to 0.91 to 0.95 V), with
+  a count of 0, the others by the count passing LIMIT. `make seeds` (doc/seed_run.md): 45 of 45
+  samples over three more draws.
