@@ -469,3 +469,23 @@ a run with the comparator on GF (a scratch deck, not committed; 2 mV step, extra
   3 at every corner; the top bench's counts and verdicts), so C1 was not enlarged. The row
   filter_time_constant holds the drawn filter within 10 % of its schematic, not at the plan's
   figure.
+
+## The out-of-window part under mismatch latched no verdict
+
+With mismatch at tt, the out-of-window part's ring grew into a limit cycle after FIRE in some
+samples (VOUT 0.93 to 1.44 V), and more often at ss_cold. The VOUT monitor held the sequencer in
+reset at each trough below 0.96 V, the sequence restarted, and no DONE came: the tester's "no DONE
+is a fail" caught the part, with no verdict or count latched.
+
+- Cause: the monitor reset the whole sequencer at any time, so its trip erased what the count had
+  found.
+- Fix: the monitor restarts the sequence only until FIRE has risen. After it, a trip clears PASS at
+  once and latches DONE with PASS low, which only TM low clears, and the count stops as soon as it
+  passes LIMIT (rtl/sequencer.sv). Flops that lose their supply below 0.5 V may come back in any
+  state; the monitor, low while VOUT comes back through 0.5 to 0.96 V, then either restarts the
+  sequence or latches the fail, and clears PASS in both cases (benches/sequencer_tb.sv writes in the
+  worst states). Rerun with 5 samples at each corner (row bad_cap_mismatch_fails, `signoff sim`,
+  schematic with the extracted amplifier), every sample latched the fail: three of the five at tt
+  and at ss_cold by the monitor's trip 5.2 to 6.3 us after FIRE (VOUT down to 0.91 to 0.95 V), with
+  a count of 0, the others by the count passing LIMIT. `make seeds` (doc/seed_run.md): 45 of 45
+  samples over three more draws.
