@@ -79,9 +79,6 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 860 -540 0 0 {name=Mcp w=0.6u l=0.65u ng=1 m=1 mo
 N 880 -540 880 -570 {lab=VIN}
 C {lab_pin.sym} 840 -540 0 0 {name=l5 sig_type=std_logic lab=G}
 T {adaptive copy, about Md/36} 840 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 660 -370 0 0 {name=CW1 C=200f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 660 -340 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {gate wiring across the pass array} 680 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 -220 0 0 {name=Mcl w=20u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -220 0 1 {name=l7 sig_type=std_logic lab=VSS}
 T {cascode on Mn, saturates at 200 uA
