@@ -103,12 +103,21 @@ clean:
 
 # LAYOUT
 # The amplifier's layout is drawn by layout/ea.py with the kit's PCells; KLayout's Python module runs it.
+# The pass stage's is drawn by layout/pass_stage.py; layout/straps.py reads its VIN and VOUT straps'
+# resistance from that GDS into build/straps/pass_stage.spice, which cells/ldo_core.spice includes.
 .PHONY: gds
-gds: $(BUILD)/gds/ea.gds
+gds: $(BUILD)/gds/ea.gds $(BUILD)/gds/pass_stage.gds $(BUILD)/straps/pass_stage.spice
 
-$(BUILD)/gds/ea.gds: layout/ea.py
+$(BUILD)/gds/ea.gds: layout/ea.py layout/primitives.py
 	@mkdir -p $(BUILD)/gds
 	$${PYTHON_EXE:-python3} layout/ea.py $@
+
+$(BUILD)/gds/pass_stage.gds: layout/pass_stage.py layout/primitives.py
+	@mkdir -p $(BUILD)/gds
+	$${PYTHON_EXE:-python3} layout/pass_stage.py $@
+
+$(BUILD)/straps/pass_stage.spice: $(BUILD)/gds/pass_stage.gds layout/straps.py
+	$(PYTHON) layout/straps.py $< --spice $@
 
 # SEQUENCER LAYOUT
 # The sequencer through the kit's stock OpenROAD flow in build/flow; flow/run.sh prints its figures, and

@@ -5,9 +5,15 @@
 .subckt ldo_core VIN VSS VOUT VREF IBIAS EN TM FIRE HI LO FBX FBY RSTN
 
 * REGULATOR
+* The pass stage's VIN and VOUT straps, measured on its drawn layout (build/straps/pass_stage.spice,
+* written by layout/straps.py in make gds), stand between its array and the core's pins: the
+* extraction is capacitance only. The divider senses VOUT at the pin's side of the strap (a Kelvin
+* tap), so the strap's drop is inside the loop and out of the accuracy budget.
+.include build/straps/pass_stage.spice
 xbias VIN VSS IBIAS EN TM env enb iad icl vrf iwc isk imt iml bias
 xea VIN VSS VREF FBY ve vrf iad ea
-xpass VIN VSS ve g VOUT iad icl vrf env enb pass_stage
+xpass vin_array VSS ve g vout_array iad icl vrf env enb pass_stage
+xstraps VIN vin_array VOUT vout_array pass_straps
 XCWve ve VSS cparasitic C=20f ; wire from the drawn amplifier to Mn, estimated until the core is drawn
 xdiv VOUT FBX VSS tap divider
 

@@ -140,14 +140,16 @@ P_BOTTOM_STRIP = (N_TOP_STRIP[1] + 2.2, N_TOP_STRIP[1] + 2.2 + TAP)
 # centre in x, and the two rows put its two fingers about the centroid in y. Gates are contacted on
 # the rows' inner sides, where G runs the array's length on Metal1 and Metal2 between the rows; the
 # drains on VOUT run on past the rows' outer sides to a Metal1 bus.
-W_P, L_P = 7.5, 0.45
-MP_HALF = pcell("p", W_P * 51, L_P, 51)
-MD = pcell("p", W_P, L_P, 1)
-mp_x, mp_gates = geometry(MP_HALF, 51)
+W_P, L_P = 7.5, 0.45          # Mp's fingers: 300 mV dropout at 5 mA, ss cold
+HALF = 50                      # Mp's fingers in each half-row: 200 in all
+W_D = 7.5                      # Md's finger, one in each row: K = 100
+MP_HALF = pcell("p", W_P * (HALF + 1), L_P, HALF + 1)
+MD = pcell("p", W_D, L_P, 1)
+mp_x, mp_gates = geometry(MP_HALF, HALF + 1)
 md_x, md_gates = geometry(MD, 1)
 HALF_WIDTH = mp_x[-1] + 0.15
 MD_GAP = 1.0
-LEFT_STRIPES = ["VIN"] + ["VIN" if k % 2 else "VOUT" for k in range(1, 52)]     # dummy, then S D S ... S
+LEFT_STRIPES = ["VIN"] + ["VIN" if k % 2 else "VOUT" for k in range(1, HALF + 2)]     # dummy, then S D S ... S
 RIGHT_STRIPES = LEFT_STRIPES[::-1]
 
 XA = X0 + 14.0                         # the array's left end; Mgoff and Mcp stand at its left
@@ -180,12 +182,14 @@ def stripe_vias(sx, y0, y1):
 
 for row in ROWS:
     y, inner = row["y"], row["inner"]
-    pieces = [(XA, MP_HALF, mp_x, mp_gates, LEFT_STRIPES, "left"), (XMD, MD, md_x, md_gates, ["VIN", "G"], None),
-              (XB, MP_HALF, mp_x, mp_gates, RIGHT_STRIPES, "right")]
+    y_md = y + W_P - W_D if inner == "top" else y                 # Md's active from the row's inner side
+    pieces = [(XA, y, W_P, MP_HALF, mp_x, mp_gates, LEFT_STRIPES, "left"),
+              (XMD, y_md, W_D, MD, md_x, md_gates, ["VIN", "G"], None),
+              (XB, y, W_P, MP_HALF, mp_x, mp_gates, RIGHT_STRIPES, "right")]
     bus_x = []
-    for x0, cell, stripe_x, gate_x, nets, dummy in pieces:
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y)))
-        c0 = gate_pads(x0, y, W_P, gate_x, inner)
+    for x0, y0, height, cell, stripe_x, gate_x, nets, dummy in pieces:
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y0)))
+        c0 = gate_pads(x0, y0, height, gate_x, inner)
         pad = (c0 - 0.05, c0 + CONT + 0.05)
         if dummy:                                                                      # dummy's gate on VIN
             d_gate, d_stripe = (gate_x[0], stripe_x[0]) if dummy == "left" else (gate_x[-1], stripe_x[-1])
@@ -195,7 +199,7 @@ for row in ROWS:
         for sx, net in zip(stripe_x, nets):
             sx += x0
             if net == "VIN":
-                stripe_vias(sx, *row["vin"])
+                stripe_vias(sx, max(row["vin"][0], y0), min(row["vin"][1], y0 + height))
             elif net == "VOUT":
                 stripe_vias(sx, max(row["vout"][0], y), min(row["vout"][1], y + W_P))
                 edge = y if inner == "top" else y + W_P                                     # outer side
@@ -203,9 +207,9 @@ for row in ROWS:
                     edge if inner == "top" else row["bus"][1])
                 bus_x.append(sx)
             else:                                                                           # Md's drain on G
-                box("Metal1", sx - 0.08, pad[0] if inner == "bottom" else y, sx + 0.08, pad[1] if inner == "top" else y + W_P)
+                box("Metal1", sx - 0.08, pad[0] if inner == "bottom" else y0, sx + 0.08, pad[1] if inner == "top" else y0 + height)
     # one G bus from the first live finger of the left half to the last of the right half
-    box("Metal1", XA + mp_gates[1][0], pad[0], XB + mp_gates[49][1], pad[1])
+    box("Metal1", XA + mp_gates[1][0], pad[0], XB + mp_gates[HALF - 1][1], pad[1])
     box("Metal1", min(bus_x) - 0.08, row["bus"][0], max(bus_x) + 0.08, row["bus"][1])         # VOUT's Metal1 bus
     row["bus_x"], row["pad"] = (min(bus_x), max(bus_x)), pad
 
@@ -213,7 +217,7 @@ for row in ROWS:
 box("Metal2", XA - 2.4, G_LINE[0], X_END - 0.5, G_LINE[1])
 for row in ROWS:
     vy = (row["pad"][0] + row["pad"][1]) / 2
-    for k in range(0, 50, 3):
+    for k in range(0, HALF, 3):
         for gx in (XA + sum(mp_gates[k + 1]) / 2, XB + sum(mp_gates[k]) / 2):
             box("Via1", gx - VIA / 2, vy - VIA / 2, gx + VIA / 2, vy + VIA / 2)
 G_RISER_X = XA - 2.0
