@@ -186,7 +186,7 @@ for row in ROWS:
     pieces = [(XA, y, W_P, MP_HALF, mp_x, mp_gates, LEFT_STRIPES, "left"),
               (XMD, y_md, W_D, MD, md_x, md_gates, ["VIN", "G"], None),
               (XB, y, W_P, MP_HALF, mp_x, mp_gates, RIGHT_STRIPES, "right")]
-    bus_x = []
+    bus_x, row["VIN"], row["VOUT"] = [], [], []           # each stripe's Via1 column, drawn with its strap
     for x0, y0, height, cell, stripe_x, gate_x, nets, dummy in pieces:
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y0)))
         c0 = gate_pads(x0, y0, height, gate_x, inner)
@@ -199,9 +199,9 @@ for row in ROWS:
         for sx, net in zip(stripe_x, nets):
             sx += x0
             if net == "VIN":
-                stripe_vias(sx, max(row["vin"][0], y0), min(row["vin"][1], y0 + height))
+                row["VIN"].append((sx, max(row["vin"][0], y0), min(row["vin"][1], y0 + height)))
             elif net == "VOUT":
-                stripe_vias(sx, max(row["vout"][0], y), min(row["vout"][1], y + W_P))
+                row["VOUT"].append((sx, max(row["vout"][0], y), min(row["vout"][1], y + W_P)))
                 edge = y if inner == "top" else y + W_P                                     # outer side
                 box("Metal1", sx - 0.08, row["bus"][0] if inner == "top" else edge, sx + 0.08,
                     edge if inner == "top" else row["bus"][1])
@@ -250,6 +250,9 @@ def strap(y0, y1, low, high, skip=None):
 
 
 def straps(net):
+    for row in ROWS:
+        for column in row[net]:
+            stripe_vias(*column)
     if net == "VIN":
         for row in ROWS:
             strap(*row["vin"], 2, 3)
