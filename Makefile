@@ -104,9 +104,10 @@ clean:
 # LAYOUT
 # The amplifier's layout is drawn by layout/ea.py with the kit's PCells; KLayout's Python module runs it.
 # The pass stage's is drawn by layout/pass_stage.py; layout/straps.py reads its VIN and VOUT straps'
-# resistance from that GDS into build/straps/pass_stage.spice, which cells/ldo_core.spice includes.
+# resistance from that GDS into the subcircuit pass_straps (build/cells/pass_straps.spice), which
+# cells/ldo_core.spice includes.
 .PHONY: gds
-gds: $(BUILD)/gds/ea.gds $(BUILD)/gds/pass_stage.gds $(BUILD)/straps/pass_stage.spice
+gds: $(BUILD)/gds/ea.gds $(BUILD)/gds/pass_stage.gds $(BUILD)/cells/pass_straps.spice
 
 $(BUILD)/gds/ea.gds: layout/ea.py layout/primitives.py
 	@mkdir -p $(BUILD)/gds
@@ -116,7 +117,7 @@ $(BUILD)/gds/pass_stage.gds: layout/pass_stage.py layout/primitives.py
 	@mkdir -p $(BUILD)/gds
 	$${PYTHON_EXE:-python3} layout/pass_stage.py $@
 
-$(BUILD)/straps/pass_stage.spice: $(BUILD)/gds/pass_stage.gds layout/straps.py
+$(BUILD)/cells/pass_straps.spice: $(BUILD)/gds/pass_stage.gds layout/straps.py
 	$(PYTHON) layout/straps.py $< --spice $@
 
 # SEQUENCER LAYOUT

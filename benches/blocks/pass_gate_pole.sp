@@ -5,7 +5,7 @@
 * 1 F holds at AC ground, so that at AC the amplifier drives VE through its own output impedance from
 * its reference input. VOUT is held by its load and 1 uF with 0.1 ohm. The gate pole is where G over VE
 * falls 3 dB below its level at 10 kHz.
-.include build/straps/pass_stage.spice
+.include build/cells/pass_straps.spice
 .param iload=5m cout=1u esr=0.1
 
 * SUPPLY AND PINS
