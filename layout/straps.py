@@ -99,7 +99,18 @@ def read_gds(path, numbers):
             if name.endswith(".text"):
                 labels[name] = texts(top, index)
         shapes[name] = region
-    return shapes, labels, layout.dbu
+    return shapes, labels, layout.dbu, top.name
+
+
+def same_cell(netlist, name):
+    """The extracted netlist must define the GDS's top cell, so that the figures are the signed-off cell's."""
+    try:
+        with open(netlist) as text:
+            cells = [line.split()[1] for line in text if line.lower().startswith(".subckt ") and len(line.split()) > 1]
+    except OSError as error:
+        raise StrapError(f"cannot read the netlist {netlist}: {error}")
+    if name not in cells:
+        raise StrapError(f"the netlist {netlist} defines no {name}, only {', '.join(cells) or 'nothing'}")
 
 
 def texts(top, index):
@@ -271,10 +282,13 @@ def main(arguments):
     parser.add_argument("gds", nargs="?", default="build/gds/pass_stage.gds")
     parser.add_argument("--nets", default="VIN,VOUT")
     parser.add_argument("--grid", type=float, default=0.2, help="grid step, um")
-    parser.add_argument("--spice", help="write the straps' resistances as SPICE parameters to this file")
+    parser.add_argument("--spice", help="write the straps as the subcircuit pass_straps to this file")
+    parser.add_argument("--netlist", help="the netlist extracted from the same layout, which must define its top cell")
     options = parser.parse_args(arguments)
     try:
-        shapes, labels, dbu = read_gds(options.gds, kit_layers())
+        shapes, labels, dbu, name = read_gds(options.gds, kit_layers())
+        if options.netlist is not None:
+            same_cell(options.netlist, name)
         results = {net: solve(shapes, labels, dbu, net, options.grid) for net in options.nets.split(",")}
     except StrapError as error:
         print(f"straps: {error}", file=sys.stderr)
