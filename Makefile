@@ -123,14 +123,25 @@ clean:
 	rm -rf $(BUILD)
 
 # LAYOUT
-# The amplifier's, the window comparator's and the gate filter's layouts are drawn by layout/ea.py,
-# layout/window_comp.py and layout/gate_filter.py with the kit's PCells; KLayout's Python module runs them.
+# The amplifier's, the pass stage's, the window comparator's and the gate filter's layouts are drawn
+# by layout/ea.py, layout/pass_stage.py, layout/window_comp.py and layout/gate_filter.py with the
+# kit's PCells; KLayout's Python module runs them. layout/straps.py reads the pass stage's VIN and
+# VOUT straps' resistance from its GDS into the subcircuit pass_straps
+# (build/cells/pass_straps.spice), which cells/ldo_core.spice includes.
 .PHONY: gds merged
-gds: $(BUILD)/gds/ea.gds $(BUILD)/gds/window_comp.gds $(BUILD)/gds/gate_filter.gds
+gds: $(BUILD)/gds/ea.gds $(BUILD)/gds/pass_stage.gds $(BUILD)/cells/pass_straps.spice \
+	$(BUILD)/gds/window_comp.gds $(BUILD)/gds/gate_filter.gds
 
 $(BUILD)/gds/ea.gds: layout/ea.py layout/primitives.py
 	@mkdir -p $(BUILD)/gds
 	$${PYTHON_EXE:-python3} layout/ea.py $@
+
+$(BUILD)/gds/pass_stage.gds: layout/pass_stage.py layout/primitives.py
+	@mkdir -p $(BUILD)/gds
+	$${PYTHON_EXE:-python3} layout/pass_stage.py $@
+
+$(BUILD)/cells/pass_straps.spice: $(BUILD)/gds/pass_stage.gds layout/straps.py
+	$(PYTHON) layout/straps.py $< --spice $@
 
 $(BUILD)/gds/window_comp.gds: layout/window_comp.py layout/primitives.py
 	@mkdir -p $(BUILD)/gds
@@ -143,7 +154,7 @@ $(BUILD)/gds/gate_filter.gds: layout/gate_filter.py layout/primitives.py
 # The core's benches simulate each drawn leaf as Magic extracts it (`signoff extract`, one MOS
 # instance a finger) with its parallel fingers merged into one device each (layout/merge_fingers.py);
 # the leaf's own configuration signs it off on Magic's netlist as it is.
-MERGED := ea window_comp
+MERGED := ea pass_stage window_comp
 merged: $(MERGED:%=$(BUILD)/merged/%.spice)
 
 $(BUILD)/merged/%.spice: $(BUILD)/gds/%.gds $(BUILD)/cells/%.spice layout/merge_fingers.py
