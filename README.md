@@ -34,29 +34,59 @@ is referenced to VRF, the gate of a replica of the pass stage's transconductor a
 out-of-window capacitor's ring, so a good part counts at most one or two exits and a bad one many.
 The window's edges are a ratio, VREF over rppd units matched to the offset resistors, so the
 resistor corner cancels. A monitor supplied from VIN holds the sequencer in reset while VOUT is too
-low for its logic.
+low for its logic, until FIRE; once FIRE has risen, its trip latches a fail, which only TM low
+clears. A bad part's fail is also latched as soon as its count passes LIMIT.
 
 | block | source | function |
 |---|---|---|
 | bias | cells/bias.sch | IBIAS mirrors, EN and TM power-down, the replica's current |
 | ea | cells/ea.sch, layout/ea.py | folded-cascode error amplifier with adaptive bias, drawn |
-| pass_stage | cells/pass_stage.sch | Mn, Md and the 1:K mirror into the pass device, inrush clamp, replica |
+| pass_stage | cells/pass_stage.sch, layout/pass_stage.py | Mn, Md and the 1:K mirror into the pass device, inrush clamp, replica, drawn |
 | divider | cells/divider.sch | rppd divider to 0.6 V with its bypass capacitor |
 | step_sink | cells/step_sink.sch | 2 mA sink mirrored from the bias, switched in its source by FIRE |
-| gate_filter | cells/gate_filter.sch | RC copy GF of the pass gate |
-| window_comp | cells/window_comp.sch | two comparators, HI and LO, on G − GF, edges set by VREF |
+| gate_filter | cells/gate_filter.sch, layout/gate_filter.py | RC copy GF of the pass gate, drawn |
+| window_comp | cells/window_comp.sch, layout/window_comp.py | two comparators, HI and LO, on G − GF, edges set by VREF, drawn |
 | vout_mon | cells/vout_mon.sch | VOUT below 0.96 V holds the sequencer in reset |
-| sequencer | rtl/sequencer.sv | settle wait, FIRE, exit count, verdict |
+| sequencer | rtl/sequencer.sv | settle wait, FIRE, exit count, early and latched verdict |
 
 The leaves are xschem schematics drawn by hand, with the reason for each size beside its device;
-the build netlists them with xschem, and cells/ldo_core.spice joins them. The error amplifier is
-also drawn in layout: layout/ea.py places the kit's PCells (the input pair in a common-centroid
-array with dummies, the folding sinks and the mirror interdigitated, guard rings) and draws its own
-straps. signoff/ea.toml signs the drawn cell off on its own (DRC, LVS, extraction, its offset, and
-the project's own measurement of two kit rules, layout/rules.py), and every bench that includes the
-core simulates its extracted netlist.
+the build netlists them with xschem, and cells/ldo_core.spice joins them. Four leaves are also drawn
+in layout, each by one KLayout script that places the kit's PCells and draws its own straps
+(`make gds`; layout/primitives.py holds the boxes, via stacks, contacts, taps and rings that the
+scripts share):
+
+- the error amplifier (layout/ea.py): the input pair in a common-centroid array with dummies, the
+  folding sinks and the mirror interdigitated, guard rings; signoff/ea.toml signs it off (DRC, LVS,
+  extraction, its offset, and the project's own measurement of two kit rules, layout/rules.py);
+- the pass stage (layout/pass_stage.py): Mp's 200 fingers in two rows of 100 with Md's two fingers
+  at the array's centroid and a dummy at each row end, Mn's 50 fingers with the replica's finger at
+  their centre, the clamp, the EN switches, guard rings; VIN and VOUT each strapped on Metal2 to
+  Metal5 over the array and fed from its middle. Extraction is capacitance only, so
+  layout/straps.py reads the straps' resistance from the GDS with the kit's typical sheet and via
+  resistances and writes it into the core's netlist (build/cells/pass_straps.spice); the divider
+  senses VOUT on the pin's side of the strap. signoff/pass_stage.toml signs it off (DRC, LVS,
+  extraction, the straps' drop at 5 mA, and the gate pole of the extracted stage driven by the drawn
+  amplifier at 5 and 0.1 mA, against 20 times the loop's crossover there);
+- the window comparator (layout/window_comp.py): the 23 units of the edge current's resistor and
+  the four offset resistors in one row with a dummy at each end, the offset resistors at its
+  centroid; the input pairs common-centroid (ABBA over BAAB); the mirrors interdigitated; the
+  VOUT-supplied stages in wells of their own; and the gate filter (layout/gate_filter.py).
+  signoff/window_comp.toml signs both off (DRC, LVS, extraction, the upper window edge at three
+  corners with 20 samples, the filter's time constant).
+
+Every bench that includes the core simulates the four drawn leaves' extracted netlists, with each
+leaf's parallel fingers merged into one device (`make merged`, layout/merge_fingers.py: Magic
+extracts one MOS instance a finger, 205 for the amplifier, 264 for the pass stage and 163 for the
+comparator, which become 25, 11 and 58; the kit draws a device's threshold mismatch over its whole
+area, so a merged device has the spread of its fingers' mean). On the load-step bench at tt the
+merged amplifier ran 45 s a run against 107 s, with the same undershoot within 0.02 mV. The other
+four leaves (bias, divider, step sink, VOUT monitor) are simulated from their schematics.
 
 ![The drawn error amplifier](doc/ea_layout.png)
+
+![The drawn pass stage](doc/pass_stage_layout.png)
+
+![The drawn window comparator](doc/window_comp_layout.png)
 
 ## Results
 
@@ -285,7 +315,7 @@ the two side by side: 92 s in all on the shared machine, the build already made.
 ## Getting started
 
 The tools come with the machine: ngspice 45 with d_cosim, Icarus Verilog, xschem, KLayout's Python
-module, Magic and Netgen (which `signoff` drives for the drawn amplifier), the IHP SG13G2 PDK under
+module, Magic and Netgen (which `signoff` drives for the drawn leaves), the IHP SG13G2 PDK under
 PDK_ROOT (default /opt/pdk) and `signoff`, the project's sign-off tool, which must be installed.
 Two commands do everything on a fresh machine:
 
@@ -293,7 +323,8 @@ Two commands do everything on a fresh machine:
     make setup check    # the tests and the whole sign-off, as CI runs them (.ci/run)
 
 `make check` runs the tests (pytest), then `signoff run` on every configuration in signoff/
-(signoff/ldo.toml, the regulator; signoff/ea.toml, the drawn amplifier), and prints
+(signoff/ldo.toml, the regulator; signoff/ea.toml, signoff/pass_stage.toml and
+signoff/window_comp.toml, the drawn leaves on their own), and prints
 signoff/pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
@@ -307,7 +338,9 @@ runs the test mode on the loop's model over the capacitor and its ESR at three c
 bench at the model's boundary (doc/model_sweep.csv and .png, doc/model_boundary.csv). After `make
 check`, `make plots` draws the datasheet's curves from the sign-off run's folders and `make
 characteristics RUN_NAME="..."` writes its table (doc/characteristics.md). `make gds` draws the
-amplifier into build/gds/ea.gds. `make flow` takes the sequencer through the stock OpenROAD flow and
+four drawn leaves into build/gds/ and the pass stage's straps into build/cells/pass_straps.spice;
+`make merged` extracts the amplifier, the pass stage and the comparator (`signoff extract`) and
+merges their fingers into build/merged/. `make flow` takes the sequencer through the stock OpenROAD flow and
 prints its figures, and `make flow-picture` then draws doc/sequencer_layout.png.
 
 ## Files
@@ -315,12 +348,12 @@ prints its figures, and `make flow-picture` then draws doc/sequencer_layout.png.
 | path | contents |
 |---|---|
 | cells/ | the leaves as xschem schematics and symbols, cells/ldo_core.spice |
-| layout/ | the amplifier's layout script, its picture, the own measurement of two kit rules |
+| layout/ | the drawn leaves' layout scripts and their pictures, their shared primitives, the pass stage's strap reader, the finger merge, the own measurement of two kit rules |
 | rtl/ | the sequencer |
 | model/ | the loop's Verilog-A model, its block-run decks, its fit and comparison bench (fit.py), its step and sweep decks |
 | flow/ | the sequencer's OpenROAD flow: configuration, SDC, hooks, run script, slack script, picture |
 | benches/ | one ngspice deck per row group, the sequencer's Icarus benches |
 | measure/ | phase margin, plateau, dropout, undershoot and ring count from the benches' data |
 | tests/ | pytest cases on typed-in waveforms and small layouts, planted faults |
-| signoff/ | the locked limits, the two configurations and the pending list |
+| signoff/ | the locked limits, the four configurations and the pending list |
 | doc/ | datasheet, its characteristics table and curves, review tables, crossings, design failures, sweeps, plots and their scripts |
