@@ -5,11 +5,13 @@ It delivers 0.1 to 5 mA from a 1.6 to 1.8 V supply with no trim, and it carries 
 mode that lets a production tester find a wrong or missing output capacitor without a Bode
 measurement.
 
-Every figure below is from ngspice with the kit's models, on the schematic of every leaf with the
-error amplifier's extracted layout (capacitance only) in its place wherever a bench includes it,
-unless it says that it comes from the loop's Verilog-A model (model/ldo_loop.va, fitted at each
-corner from block runs of the transistors). Each names its bench and corner. The other leaves are
-not drawn yet.
+Every figure below is from ngspice with the kit's models, unless it says that it comes from the
+loop's Verilog-A model (model/ldo_loop.va, fitted at each corner from block runs of the
+transistors). Each names its bench, corner and netlist. Four leaves are drawn: the error amplifier,
+the pass stage (with its straps' measured resistance), the window comparator and the gate filter;
+the README's results and doc/characteristics.md come from a run with all four extracted
+(capacitance only) and the other leaves' schematics. Figures marked "schematic with the extracted
+amplifier" are from runs made before the other three were drawn.
 
 ## Pins
 
