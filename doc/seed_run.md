@@ -3,11 +3,11 @@
 Written by doc/seed_run.py from `make seeds` (do not edit): signoff/ldo.toml's row
 bad_cap_mismatch_fails (the 40 nF, 0.15 ohm part, badcap = 1, with mismatch, TM at 60 us, LIMIT = 5)
 run with `signoff sim ... --samples 5 --seed SEED` for each seed in 2, 3, 4, at tt, ss_cold and
-ff_hot, on the schematic with the extracted amplifier, at commit 2238a4b (the tree may hold
-uncommitted edits). The row itself runs 5 samples of signoff's own draw in CI; these draws add to it
-and gate nothing. A miss, a sample with no latched fail, stays listed here. A fail is latched by the
-count passing LIMIT, or, with the count at LIMIT or below, by the VOUT monitor's trip after FIRE.
-VOUT after FIRE is its range from FIRE to the run's end, 2 us after DONE was read.
+ff_hot, on signoff/ldo.toml's netlists (its drawn leaves extracted), at commit d8e407e (the tree may
+hold uncommitted edits). The row itself runs 5 samples of signoff's own draw in CI; these draws add
+to it and gate nothing. A miss, a sample with no latched fail, stays listed here. A fail is latched
+by the count passing LIMIT, or, with the count at LIMIT or below, by the VOUT monitor's trip after
+FIRE. VOUT after FIRE is its range from FIRE to the run's end, 2 us after DONE was read.
 
 45 of 45 samples latched the fail.
 
