@@ -157,8 +157,13 @@ $(BUILD)/gds/gate_filter.gds: layout/gate_filter.py layout/primitives.py
 MERGED := ea pass_stage window_comp
 merged: $(MERGED:%=$(BUILD)/merged/%.spice)
 
+# Magic's netlist comes from a configuration of the cell alone (build/extract/), with no `extracted`
+# key: signoff/window_comp.toml names the merged netlist, which does not exist before this rule.
 $(BUILD)/merged/%.spice: $(BUILD)/gds/%.gds $(BUILD)/cells/%.spice layout/merge_fingers.py
-	signoff extract signoff/$*.toml $*
+	@mkdir -p $(BUILD)/extract
+	printf 'kind = "analog"\nkit = "ihp-sg13g2"\n\n[[cell]]\nname = "%s"\nlayout = "%s"\nschematic = "%s"\n' \
+	  $* $(BUILD)/gds/$*.gds $(BUILD)/cells/$*.spice > $(BUILD)/extract/$*.toml
+	signoff extract $(BUILD)/extract/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/$*.spice $@
 
 # SEQUENCER LAYOUT
