@@ -7,7 +7,8 @@ run and the configurations that it ran:
     signoff/ldo.toml         the rows, with signoff/ldo.limits.toml that it includes: each row's
                              about, unit, min and max, at, corners, samples, stretch and figure
     signoff/pending          rows that are open (NAME:spec:ROW), marked pending where not met
-    benches/*.sp             whether a deck instantiates ldo_core, and so the extracted amplifier
+    benches/*.sp             whether a deck instantiates ldo_core, and so the drawn core, or a drawn
+                             leaf alone
 
 and, with --ea-root, the same of the drawn amplifier's run (signoff/ea.toml, build/signoff/ea).
 
@@ -63,7 +64,8 @@ FIGURES = {
 }
 # The source of a command bench's figures; a deck's follows from its netlist.
 COMMANDS = {"model": "model", "sequencer": "Icarus", "flow": "OpenROAD flow", "rules": "drawn layout"}
-EXTRACTED_AMPLIFIER = "schematic, extracted amplifier"
+DRAWN_CORE = "drawn core"
+DRAWN_LEAVES = "extracted leaves"
 
 # The `at` parameters: the words before a value, and the unit after its SPICE suffix.
 PARAMETERS = {
@@ -141,17 +143,29 @@ def load_config(path):
     return dict(rows=rows, benches=benches, corners=corners)
 
 
-def instantiates_core(deck):
-    """True when the deck places ldo_core (an X line whose subcircuit is ldo_core), and so the drawn
-    amplifier's extracted netlist; a deck that only includes the core file for its leaves does not."""
+def instances(deck):
+    """The subcircuits that the deck places (X lines); a deck that only includes the core file for
+    its leaves does not place ldo_core."""
     path = PROJECT / deck
     if not path.is_file():
         raise CharacteristicsError(f"{path} is missing")
+    placed = set()
     for line in path.read_text().splitlines():
         words = line.split()
-        if words and words[0][0] in "xX" and [word for word in words if "=" not in word][-1] == "ldo_core":
-            return True
-    return False
+        if words and words[0][0] in "xX":
+            placed.add([word for word in words if "=" not in word][-1])
+    return placed
+
+
+def drawn_cells():
+    """The leaves that signoff/ldo.toml simulates from their layouts."""
+    with open(PROJECT / "signoff/ldo.toml", "rb") as handle:
+        return {cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")}
+
+
+def instantiates_core(deck):
+    """True when the deck places ldo_core, and so the drawn leaves' extracted netlists."""
+    return "ldo_core" in instances(deck)
 
 
 def bench(row, benches):
@@ -182,7 +196,10 @@ def source(row, benches, layout):
         return COMMANDS[found["name"]]
     if layout:
         return "extracted layout"
-    return EXTRACTED_AMPLIFIER if instantiates_core(found["deck"]) else "schematic"
+    placed = instances(found["deck"])
+    if "ldo_core" in placed:
+        return DRAWN_CORE
+    return DRAWN_LEAVES if placed & drawn_cells() else "schematic"
 
 
 def pending_keys(path):
@@ -459,9 +476,13 @@ def document(command, roots, run_name, config, lines):
         "value that signoff judged, with its corner and conditions. A row that the run holds no value for "
         "is listed as not run; pending marks a row that signoff/pending lists as open.",
         "",
-        "Sources: \"schematic, extracted amplifier\" is ngspice on the schematic of every leaf with the "
-        "error amplifier's extracted layout (capacitance only) in its place, for every bench that "
-        "instantiates the core; \"schematic\" is a bench of its leaves alone; \"model\" is the Verilog-A "
+        "Sources: \"drawn core\" is ngspice on the core with its four drawn leaves extracted "
+        "(capacitance only, parallel fingers merged: the error amplifier, the pass stage with its "
+        "straps' resistance as measured on its layout, the window comparator and the gate filter) and "
+        "the schematics of the bias, divider, step sink and VOUT monitor, for every bench that "
+        "instantiates the core; \"extracted leaves\" is a bench of leaves alone, among them a drawn one "
+        "(the window bench: the comparator and the filter); \"schematic\" is a bench of schematic "
+        "leaves alone; \"model\" is the Verilog-A "
         "loop model fitted at the corner (model bench); \"Icarus\" is the sequencer's self-checking "
         "bench; \"OpenROAD flow\" is the sequencer through the kit's stock flow, at its own Liberty "
         "corners; \"extracted layout\" and \"drawn layout\" are the drawn amplifier alone (signoff/ea.toml).",

@@ -59,7 +59,8 @@ def test_headings():
                 "flow_slack_slow": "Logic", "sequencer_bench": "Logic"}
     for name, heading in expected.items():
         assert characteristics.group(rows[name], config["benches"]) == heading
-    sources = {"phase_margin": characteristics.EXTRACTED_AMPLIFIER, "monitor_release": "schematic",
+    sources = {"phase_margin": characteristics.DRAWN_CORE, "monitor_release": "schematic",
+               "window_upper_edge": characteristics.DRAWN_LEAVES,
                "model_agreement": "model", "sequencer_bench": "Icarus", "flow_routed": "OpenROAD flow"}
     for name, source in sources.items():
         assert characteristics.source(rows[name], config["benches"], False) == source
