@@ -1,5 +1,14 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes each of its modules, preprocessed, to the temporary folder under a
+# fixed name and deletes it once loaded, so two scripts run at once (the faults' builds in CI) can
+# delete each other's copy; each script gets a temporary folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 PDK_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api/source/python")]

@@ -376,6 +376,12 @@ def main():
     for source in sorted((ROOT / "model/blocks").glob("*.sp")) + [ROOT / "model/loop.sp", ROOT / "model/step.sp", ROOT / "model/step_model.sp", ROOT / "model/sweep.sp"]:
         shutil.copy(source, folder)
     shutil.copy(ROOT / "cells/ldo_core.spice", folder)
+    # the core includes the pass stage's straps, measured on its layout, from the project's build/cells
+    straps = ROOT / "build/cells/pass_straps.spice"
+    if not straps.is_file():
+        raise FitError(f"{straps} is missing: run make gds")
+    (folder / "build/cells").mkdir(parents=True, exist_ok=True)
+    shutil.copy(straps, folder / "build/cells")
     spiceinit(folder, osdi)
     cout = os.environ.get("SIGNOFF_COUT", "0.8u")
     esr = os.environ.get("SIGNOFF_ESR", "10m")

@@ -489,3 +489,27 @@ is a fail" caught the part, with no verdict or count latched.
   and at ss_cold by the monitor's trip 5.2 to 6.3 us after FIRE (VOUT down to 0.91 to 0.95 V), with
   a count of 0, the others by the count passing LIMIT. `make seeds` (doc/seed_run.md): 45 of 45
   samples over three more draws.
+
+## The faults' builds deleted each other's PCell modules
+
+In the first clean-clone CI run with the pass stage drawn, the fault pass_width was not judged: its
+build stopped in layout/pass_stage.py with "No such file or directory" for the kit's
+bondpad_code.py, a file that is there.
+
+- Cause: the kit's PCell library preprocesses each of its modules into the temporary folder under a
+  fixed name (bondpad_code_pre.py and so on), loads it and deletes it. signoff builds the faults side
+  by side, so two layout scripts loaded the library at once and one deleted the copy that the other
+  was loading.
+- Fix: layout/primitives.py, which every layout script imports before the library, gives each
+  script a temporary folder of its own. Three pass-stage scripts run at once then all finished, and
+  the amplifier's GDS is unchanged (KLayout's LayoutDiff).
+
+## The model bench lost the core's straps
+
+The same run's model bench stopped at its whole-core step: "Could not find include file
+build/cells/pass_straps.spice".
+
+- Cause: model/fit.py runs its decks in the run folder with a copy of cells/ldo_core.spice, whose
+  include of the straps' generated subcircuit is relative to the project's root.
+- Fix: fit.py copies the straps' file into the run folder's build/cells as well, and stops with a
+  message if the build has not made it.
