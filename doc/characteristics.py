@@ -82,7 +82,7 @@ STATISTICS = {"sigma": "σ", "3sigma": "mean ± 3σ", "mean": "mean", "sigma/mea
 
 NAME = r"[a-z_][a-z0-9_]*"
 WHERE = re.compile(rf"(?P<corner>{NAME})(?P<settings>(?: {NAME}=\S+)*)"
-                   rf"(?:, (?P<statistic>sigma|3sigma|mean|sigma/mean) of (?P<samples>\d+) samples)?")
+                   rf"(?:, (?P<statistic>sigma|3sigma|mean|sigma/mean) of (?P<samples>\d+) samples| sample (?P<sample>\d+))?")
 SPICE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -96,8 +96,9 @@ class CharacteristicsError(Exception):
 # PARSING
 
 def parse_where(text):
-    """signoff's `where`: 'CORNER[ NAME=VALUE ...][, STATISTIC of N samples]' as a dict of the
-    corner, the settings (name to value, as printed) and the statistic and samples (or None)."""
+    """signoff's `where`: 'CORNER[ NAME=VALUE ...][, STATISTIC of N samples| sample N]' as a dict of
+    the corner, the settings (name to value, as printed), the statistic and samples (or None), and
+    the one mismatch sample of a row that judges each sample alone (or None)."""
     match = WHERE.fullmatch(text)
     if not match:
         raise CharacteristicsError(f"{text!r} is not 'CORNER NAME=VALUE ..., STATISTIC of N samples'")
@@ -107,9 +108,9 @@ def parse_where(text):
         if name in settings:
             raise CharacteristicsError(f"{text!r} sets {name} twice")
         settings[name] = value
-    samples = match.group("samples")
+    samples, sample = match.group("samples"), match.group("sample")
     return dict(corner=match.group("corner"), settings=settings, statistic=match.group("statistic"),
-                samples=int(samples) if samples else None)
+                samples=int(samples) if samples else None, sample=int(sample) if sample else None)
 
 
 def parse_number(text, where):
@@ -232,7 +233,11 @@ def check_where(where, row, corners, context):
     if set(where["settings"]) != set(at):
         raise CharacteristicsError(f"{context}: sets {', '.join(sorted(where['settings'])) or 'nothing'}, "
                                    f"the row's at sets {', '.join(sorted(at)) or 'nothing'}")
-    if (where["statistic"], where["samples"]) != (row.get("statistic"), row.get("samples")):
+    if where["sample"] is not None:
+        if row.get("statistic") or not row.get("samples") or where["sample"] > row["samples"]:
+            raise CharacteristicsError(f"{context}: sample {where['sample']}, the row judges "
+                                       f"{row.get('statistic') or 'each of'} {row.get('samples') or 'no'} samples")
+    elif (where["statistic"], where["samples"]) != (row.get("statistic"), row.get("samples")):
         raise CharacteristicsError(f"{context}: {where['statistic'] or 'no statistic'} of "
                                    f"{where['samples'] or 'no'} samples, the row's is {row.get('statistic') or 'none'} "
                                    f"of {row.get('samples') or 'no'} samples")
@@ -395,6 +400,8 @@ def where_words(where, row):
     words = [where["corner"]] + [setting(name, value) for name, value in where["settings"].items()]
     if where["statistic"]:
         words.append(f"{statistic_words(row)} of {where['samples']} samples")
+    if where["sample"] is not None:
+        words.append(f"mismatch sample {where['sample']}")
     return ", ".join(words)
 
 

@@ -18,23 +18,24 @@ TABLE = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
          "|---|---|---|---|---|---|---|---|\n")
 
 
-@pytest.mark.parametrize("text, corner, settings, statistic, samples", [
-    ("tt", "tt", {}, None, None),
-    ("ss_cold iload=5m", "ss_cold", {"iload": "5m"}, None, None),
-    ("tt cout=0.8u esr=10m iload=5m", "tt", {"cout": "0.8u", "esr": "10m", "iload": "5m"}, None, None),
+@pytest.mark.parametrize("text, corner, settings, statistic, samples, sample", [
+    ("tt", "tt", {}, None, None, None),
+    ("ss_cold iload=5m", "ss_cold", {"iload": "5m"}, None, None, None),
+    ("tt cout=0.8u esr=10m iload=5m", "tt", {"cout": "0.8u", "esr": "10m", "iload": "5m"}, None, None, None),
     ("ss_cold cout=1.2u esr=10m iload=5m temp=-20 vdd=1.8", "ss_cold",
-     {"cout": "1.2u", "esr": "10m", "iload": "5m", "temp": "-20", "vdd": "1.8"}, None, None),
-    ("tt, sigma of 30 samples", "tt", {}, "sigma", 30),
-    ("ss_cold temp=110 vdd=1.6, 3sigma of 20 samples", "ss_cold", {"temp": "110", "vdd": "1.6"}, "3sigma", 20),
+     {"cout": "1.2u", "esr": "10m", "iload": "5m", "temp": "-20", "vdd": "1.8"}, None, None, None),
+    ("tt, sigma of 30 samples", "tt", {}, "sigma", 30, None),
+    ("ss_cold temp=110 vdd=1.6, 3sigma of 20 samples", "ss_cold", {"temp": "110", "vdd": "1.6"}, "3sigma", 20, None),
+    ("tt badcap=1 sample 3", "tt", {"badcap": "1"}, None, None, 3),
 ])
-def test_where(text, corner, settings, statistic, samples):
+def test_where(text, corner, settings, statistic, samples, sample):
     assert characteristics.parse_where(text) == dict(corner=corner, settings=settings, statistic=statistic,
-                                                     samples=samples)
+                                                     samples=samples, sample=sample)
 
 
 @pytest.mark.parametrize("text", [
     "", "tt ", "tt  iload=5m", "tt iload", "tt iload=", "tt, sigma of samples", "tt sigma of 30 samples",
-    "tt, median of 30 samples", "tt iload=5m iload=1m", "TT",
+    "tt, median of 30 samples", "tt iload=5m iload=1m", "TT", "tt sample", "tt, sample 3",
 ])
 def test_garbled_where_fails(text):
     with pytest.raises(Error):
