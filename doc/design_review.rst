@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation before circuits existed. The first
+The plan was reviewed twice by reading and hand calculation before circuits existed, and a third
+time before its second phase (drawn pass stage and comparator, early verdict, low-power range,
+current limit). The first
 round gave R1 to R5, which changed the plan before the first circuit was drawn. The second round
 gave cases 1 to 4 below, which we then checked against the first-cut schematic. The runs that show
 each fix, with what they printed, are in doc/review.md.
@@ -91,11 +93,59 @@ Second round
        300 us after TM is a fail (doc/datasheet.md) rejects the part. The EN-after-TM order is
        covered by the same reset but has no top run of its own.
      - top bench with 100 pF, row no_capacitor_never_passes, where benches/sequencer_cosim.sv
-       models the flops' loss of state below 0.5 V; sequencer_tb's collapse case
+       models the flops' loss of state below 0.5 V; sequencer_tb's collapse case. Since S3 below,
+       the monitor restarts the sequence only until FIRE, and a collapse after FIRE latches a fail
    * - 4
      - The model has no amplifier pole and fixed poles, so it hardly rings with the bad part and
        its agreement row cannot tell.
      - serious
      - The model must carry the amplifier pole, and its gain and poles must follow the pass
        current. Its exit counts must be checked against the top bench before its sweep is used.
-     - the model is not built yet; listed in signoff/pending
+     - the model bench (model/fit.py; rows model_agreement and gate_pole_ratio) and
+       `make sweep-model` against the top bench (doc/model_sweep.csv, doc/model_boundary.csv)
+
+Third round
+-----------
+
+One reviewer read the specification and the plan with its second phase; nothing was simulated. The
+runs that show S3 and S4 are in doc/review.md; S1, S2 and S5 belong to the low-power range, which is
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - The low-power range's Iq budget adds up to 2.1 uA against 2 uA, before the VOUT-supplied
+       logic's leakage.
+     - serious
+     - VIN current besides IBIAS at most 0.9 uA, the logic's leakage included.
+     - not built yet (the low-power range)
+   * - S2
+     - A 4 Mohm rppd string's own capacitance puts a pole near the low-power crossover.
+     - serious
+     - A compensated string, or the kit's high-value resistor.
+     - not built yet (the low-power range)
+   * - S3
+     - The VOUT monitor erases an early verdict: a limit cycle's first trough resets the sequencer.
+     - serious
+     - The monitor resets the sequencer only until FIRE; after it, a trip latches the fail, which
+       only TM low clears.
+     - the sequencer's bench; row bad_cap_mismatch_fails; `make seeds` (doc/seed_run.md)
+   * - S4
+     - The no-capacitor runs cannot fit the CI budget at 1.9 to 2.5 s per simulated microsecond.
+     - serious
+     - The early verdict with S3's latch ends those runs; TM earlier where no start-up figure is
+       read.
+     - the clean-clone CI time and its longest run (README)
+   * - S5
+     - The low-power range's accuracy fails by the plan's own load-regulation law with the replica
+       at 0.7 mA.
+     - serious
+     - The replica's current moves to the range's log-centre in the low-power range.
+     - not built yet (the low-power range)

@@ -26,6 +26,23 @@ README; other runs are named where they are given.
 | P5 | The planted fault types Md as one 7.5 um finger, the width of one of its two, instead of 15 um (tests/faults/md_half_width.patch on cells/pass_stage.sch, rebuilt with `make netlists`): K becomes 200 and the gate pole falls while the crossover stays. It is aimed at the project's row gate_pole_ratio (model bench with COMPARE = 0: block runs and the model's AC only, no transient of the core), bounded below at 29 | the model bench at the three corners on a copy with the patch, by hand; the fault's own run in CI | the ratio fell from 33.4, 37.3 and 42.6 to 20.2, 22.1 and 25.5 at ss_cold, tt and ff_hot, below 29 at every corner |
 
 
+## The plan's third review
+
+| id | fix | run or test | printed |
+|---|---|---|---|
+| S3 | The VOUT monitor restarts the sequence only until FIRE; once FIRE has risen its trip clears PASS at once and latches DONE, which only TM low clears; the count stops and the fail is latched on the clock at which COUNT passes LIMIT (rtl/sequencer.sv) | the sequencer's self-checking bench (early fail, a trip after FIRE, also after a pass, TM low clearing a latched verdict, a restart before FIRE, supply loss with the worst flop states) and reset test; the row bad_cap_mismatch_fails (the 40 nF part with mismatch, 5 samples at each of tt, ss_cold and ff_hot) in CI; `make seeds` (doc/seed_run.md); the crossings (doc/crossings.md) | @S3_PRINTED@ |
+| S4 | The early verdict ends a bad part's run a few microseconds after FIRE; the top bench ends each run 2 us after DONE has been read; rows that read no start-up figure raise TM earlier (the 40 nF part at 60 us, 100 pF at 25 us, the in-window spread rows at 100 us); the core's benches run the drawn leaves with their fingers merged (layout/merge_fingers.py) | the clean-clone CI run named in the README, its time and its longest ngspice run | @S4_PRINTED@ |
+
+## Repairs after the review of 605848c
+
+| id | repair | run or test | printed |
+|---|---|---|---|
+| G1 | Operating points without ngspice's transient fallback: the accuracy bench converges by gmin stepping; the loopgain bench at ss_cold with 5 mA and the 40 nF part at 2.1 mA, where stepping, nodesets and more iterations all failed, takes its point from the fallback's settled transient on purpose, and says so beside it; the PSRR bench takes its point from a settled transient on purpose, as iq does | ngspice's output of the accuracy, loopgain and psrr benches at tt, ss_cold and ff_hot (schematic with the extracted amplifier, `signoff sim`, by hand) | accuracy: stepping converged at the three corners, the twelve supply and temperature crossings and 25 mismatch samples; loopgain: stepping at tt and ff_hot and at ss_cold with 0.1 and 1 mA; the fallback's 700 us and 1.5 ms points agree to 3 nV; psrr: settled within 400 us |
+| G2 | doc/design_review.rst: R4's and R5's "test or run" name the model bench (row model_agreement) and the stress transient (row thin_oxide_stress) | read against signoff/ldo.toml | both rows are in the configuration and run in CI |
+| G3 | doc/crossings.md rerun on the drawn core: each block's shortest bench at the ten crossings | doc/crossings.md (2026-12-26, commit 2687fc1) | every row met at every crossing but one listed miss: at fs_cold the 40 nF part's sequencer count (6) and the transient's own count (4) differ by 2, where testmode_count_bad_cap allows 1 at the sign-off corners; the verdict, fail, is the same |
+| G4 | Files begin with their code: the opening paragraphs of model/ldo_loop.va, flow/run.sh and flow/slack.tcl went beside their lines or into the README | `make model` (OpenVAF compiles the model), `bash -n flow/run.sh`, the flow bench in CI | the model compiles; route_violations 0, slack as in the README |
+| G5 | Layout primitives shared by the drawn leaves' scripts (boxes, via stacks, contacts, taps, rings) in layout/primitives.py; each block's placement, matching and straps stay in its own script | layout/ea.py's GDS before and after the move compared with KLayout's LayoutDiff; DRC and LVS of the four drawn leaves in CI | identical GDS; the four leaves pass DRC and LVS |
+
 ## Design review of the schematic
 
 | id | failing case | fix | run or test | printed |
