@@ -484,8 +484,9 @@ def document(command, roots, run_name, config, lines):
         "is listed as not run; pending marks a row that signoff/pending lists as open.",
         "",
         "Sources: \"drawn core\" is ngspice on the core with its four drawn leaves extracted "
-        "(capacitance only, parallel fingers merged: the error amplifier, the pass stage with its "
-        "straps' resistance as measured on its layout, the window comparator and the gate filter) and "
+        "(capacitance only: the error amplifier, the pass stage with its straps' resistance as measured "
+        "on its layout and the window comparator, each with its parallel fingers merged, and the gate "
+        "filter) and "
         "the schematics of the bias, divider, step sink and VOUT monitor, for every bench that "
         "instantiates the core; \"extracted leaves\" is a bench of leaves alone, among them a drawn one "
         "(the window bench: the comparator and the filter); \"schematic\" is a bench of schematic "

@@ -90,78 +90,95 @@ four leaves (bias, divider, step sink, VOUT monitor) are simulated from their sc
 
 ## Results
 
-Every figure is from `bash .ci/run` on a clean clone of commit e72f4fe (2026-12-25, 8 cores,
-38 minutes, with `make sweep-model` running beside it at the lowest priority on two cores), whose
-`signoff run signoff/ldo.toml` and `signoff run signoff/ea.toml` both ended SIGNOFF PASS. In the
-same clone afterwards, `signoff run signoff/ldo.toml --release` (38 minutes) and `signoff run
-signoff/ea.toml --release` also ended SIGNOFF PASS, the PSRR stretch row printed as missed. Each is
-the worst over the row's conditions at tt, ss_cold (ss, 1.6 V, −20 C) and ff_hot (ff, 1.8 V, 110 C),
-some rows also at 110 C and 1.6 V, −20 C and 1.8 V. Where a bench includes the error amplifier
-(every row marked "ext."), ngspice simulates the amplifier's extracted layout (capacitance only)
-with the schematic of every other leaf; the window, step-sink and monitor benches are the schematics
-of their leaves alone. Rows marked "model" come from the loop's Verilog-A model, fitted at the
-corner from block runs of the transistors (below). No other leaf is drawn. doc/characteristics.md
-has every row with its typical value, generated from the same run.
+Every figure is from `bash .ci/run` on a clean clone of commit 3e4d546 (2026-12-26, 8 cores, an
+idle machine but for one single-threaded ngspice run of other work; 22 minutes), whose `signoff run`
+ended SIGNOFF PASS on signoff/ea.toml, signoff/pass_stage.toml and signoff/window_comp.toml and
+SIGNOFF OPEN on signoff/ldo.toml, every row met and the one open item the fault md_half_width,
+which is on signoff/pending (below). Each figure is the worst over the row's conditions at tt, ss_cold (ss, 1.6 V, −20 C) and
+ff_hot (ff, 1.8 V, 110 C), some rows also at 110 C and 1.6 V, −20 C and 1.8 V. Rows marked "core"
+come from a bench that includes the core, so ngspice simulates the four drawn leaves' extracted
+layouts (capacitance only, fingers merged, the pass stage's straps as measured on its GDS) with the
+schematics of the bias, divider, step sink and VOUT monitor; the window bench runs the drawn
+comparator and filter alone; the step-sink and monitor benches are the schematics of their leaves
+alone. Rows marked "model" come from the loop's Verilog-A model, fitted at the corner from block
+runs of the transistors (below). doc/characteristics.md has every row of signoff/ldo.toml and
+signoff/ea.toml with its typical value, generated from the same run.
 
 | row | specification | worst figure | where |
 |---|---|---|---|
-| offset_sigma (ext.) | ≤ 2.5 mV (stretch ≤ 1.5 mV) | 0.712 mV sigma, 30 samples | tt |
+| offset_sigma (core) | ≤ 2.5 mV (stretch ≤ 1.5 mV) | 0.871 mV sigma, 30 samples | tt |
 | ea_offset_sigma (signoff/ea.toml) | ≤ 2.5 mV | 0.788 mV sigma, 30 samples | tt, the drawn cell's own bench |
-| vout_low (ext.) | ≥ 1.176 V, mean − 3σ | 1.1882 V | ss_cold at 110 C, 1.6 V, 20 samples |
-| vout_high (ext.) | ≤ 1.224 V, mean + 3σ | 1.2121 V | ss_cold at 110 C, 1.6 V, 20 samples |
-| phase_margin (ext.) | ≥ 45 degrees | 64.5 degrees | ss_cold, 0.8 uF, 10 mohm, 5 mA |
-| gain_above_esr_zero (ext.) | ≤ 0 dB | −8.1 dB | ss_cold, 1.2 uF, 300 mohm, 5 mA |
-| bad_cap_phase_margin (ext.) | ≤ 25 degrees | 10.8 degrees | ss_cold, 40 nF, 2.1 mA |
-| dropout (ext.) | ≤ 300 mV | 222.6 mV | ss_cold, 5 mA |
-| undershoot (ext.) | ≤ 60 mV | 21.3 mV | ff_hot, 0.8 uF, 10 mohm |
-| quiescent_current (ext.) | ≤ 80 uA | 9.66 uA | tt |
-| psrr_stretch (ext.) | ≥ 40 dB (stretch) | 36.9 dB, missed | ss_cold, 5 mA |
-| window_upper_edge | 7 to 13 mV, mean ± 3σ | 8.37 to 11.46 mV | ff_hot, 20 samples |
-| window_lower_edge | −13 to −7 mV, mean ± 3σ | −11.46 to −8.59 mV | ff_hot, 20 samples |
-| regulation_typical (ext.) | 1.176 to 1.224 V | 1.2045 V | tt |
-| regulation (ext.) | 1.176 to 1.224 V | 1.2034 to 1.2065 V | all corners |
-| startup_time (ext.) | ≤ 200 us | 87.6 us | ss_cold, 1.2 uF, 10 mohm |
-| startup_peak (ext.) | ≤ 1.32 V | 1.2065 V | ff_hot, 0.8 uF |
-| testmode_passes, testmode_count (ext.) | pass, count error ≤ 1 | pass, count 0 or 1, error 0 | all corners, 0.8 and 1.2 uF, 10 and 300 mohm |
-| testmode_fails_bad_cap, testmode_count_bad_cap (ext.) | fail, count error ≤ 1 | fail, count 31, error 0 | all corners, 40 nF |
-| model_agreement (model against ext.) | ≤ 20 % | 6.7 % (1.7 to 6.7 %) | tt, 0.8 uF; 0.8 and 1.2 uF at every corner |
+| vout_low (core) | ≥ 1.176 V, mean − 3σ | 1.1875 V | ss_cold at 110 C, 1.6 V, 20 samples |
+| vout_high (core) | ≤ 1.224 V, mean + 3σ | 1.2140 V | ss_cold at 110 C, 1.6 V, 20 samples |
+| phase_margin (core) | ≥ 45 degrees | 64.3 degrees | ss_cold, 0.8 uF, 10 mohm, 5 mA |
+| gain_above_esr_zero (core) | ≤ 0 dB | −8.5 dB | ss_cold, 1.2 uF, 300 mohm, 5 mA |
+| bad_cap_phase_margin (core) | ≤ 25 degrees | 12.8 degrees | ss_cold, 40 nF, 2.1 mA |
+| dropout (core) | ≤ 300 mV | 222.8 mV | ss_cold, 5 mA |
+| undershoot (core) | ≤ 60 mV | 21.8 mV | ff_hot, 0.8 uF, 10 mohm |
+| quiescent_current (core) | ≤ 80 uA | 9.66 uA | tt |
+| psrr_stretch (core) | ≥ 40 dB (stretch) | 36.7 dB, missed | ss_cold, 5 mA |
+| window_upper_edge (drawn comparator) | 7 to 13 mV, mean ± 3σ | 8.32 to 11.34 mV | ff_hot, 20 samples; the same in signoff/window_comp.toml |
+| window_lower_edge (drawn comparator) | −13 to −7 mV, mean ± 3σ | −11.62 to −8.29 mV | ff_hot, 20 samples |
+| regulation_typical (core) | 1.176 to 1.224 V | 1.2045 V | tt |
+| regulation (core) | 1.176 to 1.224 V | 1.2034 to 1.2065 V | all corners |
+| startup_time (core) | ≤ 200 us | 88.0 us | ss_cold, 1.2 uF, 10 mohm |
+| startup_peak (core) | ≤ 1.32 V | 1.2065 V | ff_hot, 0.8 uF |
+| testmode_passes, testmode_count (core) | pass, count error ≤ 1 | pass, error 0 | all corners, 0.8 and 1.2 uF, 10 and 300 mohm |
+| testmode_fails_bad_cap, testmode_count_bad_cap (core) | fail, count error ≤ 1 | fail latched, count 6, error 1 | all corners, 40 nF |
+| model_agreement (model against core) | ≤ 20 % | 6.7 % (1.7 to 6.7 %) | tt, 0.8 uF; 0.8 and 1.2 uF at every corner |
 | sequencer_bench, sequencer_reset | 0 | 0 | Icarus |
 | flow_routed | 0 violations after detailed routing | 0 | the stock OpenROAD flow, below |
-| flow_slack_slow, flow_slack_fast | ≥ 0 ns, worst setup or hold, 5 % derate | 0.290 ns, 0.123 ns (hold) | slow and fast Liberty, below |
+| flow_slack_slow, flow_slack_fast | ≥ 0 ns, worst setup or hold, 5 % derate | 0.289 ns, 0.121 ns (hold) | slow and fast Liberty, below |
 
-The project's own rows, in signoff/ldo.toml:
+The project's own rows, in signoff/ldo.toml, signoff/pass_stage.toml and signoff/window_comp.toml:
 
 | row | bound | worst figure | where |
 |---|---|---|---|
 | sink_current | 1.5 to 2.5 mA | 1.80 to 2.10 mA | step_sink bench, all corners |
 | sink_rise, sink_fall | 50 to 200 ns | 62.3 to 78.3 ns, 71.5 to 79.4 ns | step_sink bench, all corners |
-| step_in_circuit (ext.) | 1.5 to 2.5 mA | 1.84 to 2.14 mA | top bench, all corners |
-| startup_loaded_time, startup_loaded_peak (ext.) | ≤ 200 us, ≤ 1.32 V | 99.7 us, 1.196 V | ss_cold, 240 ohm |
-| startup_loaded_cold_high_supply (ext.) | ≤ 200 us | 85.9 us | ss_cold at −20 C, 1.8 V, 240 ohm |
-| dropout_cold_high_supply (ext.) | ≤ 300 mV | 222.7 mV | ss_cold at 1.8 V, sweep from 2.0 V |
-| continuity_with_capacitor (ext.) | ≤ 1 mV in 20 us | 0.050 mV | tt, 0.8 uF |
-| continuity_without_capacitor (ext.) | ≥ 100 mV in 20 us | 157.7 mV | ff_hot, 100 pF |
-| thin_oxide_stress (ext.) | ≤ 1.65 V | 1.326 V | ss_cold, 1 uF, EN and TM toggled |
+| step_in_circuit (core) | 1.5 to 2.5 mA | 1.84 to 2.14 mA | top bench, all corners |
+| startup_loaded_time, startup_loaded_peak (core) | ≤ 200 us, ≤ 1.32 V | 100.1 us, 1.196 V | ss_cold, 240 ohm |
+| startup_loaded_cold_high_supply (core) | ≤ 200 us | 86.0 us | ss_cold at −20 C, 1.8 V, 240 ohm |
+| dropout_cold_high_supply (core) | ≤ 300 mV | 222.9 mV | ss_cold at 1.8 V, sweep from 2.0 V |
+| continuity_with_capacitor (core) | ≤ 1 mV in 20 us | 0.050 mV | ff_hot, 0.8 uF |
+| continuity_without_capacitor (core) | ≥ 100 mV in 20 us | 157.5 mV | ff_hot, 100 pF |
+| thin_oxide_stress (core) | ≤ 1.65 V | 1.319 V | ss_cold, 1 uF, EN and TM toggled |
 | monitor_release, monitor_assert | 0.85 to 1.1 V | 0.959 to 0.960 V, 0.958 to 0.959 V | vout_mon bench, all corners |
-| no_capacitor_never_passes (ext.) | no latched pass with 100 pF | no DONE, no pass | all corners |
-| spread_good_count (ext.) | ≤ LIMIT − 2 = 3 exits at 7 mV edges, 2.5 mA | 2 | tt and ss_cold, 0.8 uF, 10 mohm |
-| spread_bad_count (ext.) | ≥ LIMIT + 2 = 7 exits at 13 mV edges, 1.5 mA | 27 | ff_hot, 40 nF |
-| gate_pole_ratio (model) | ≥ 29 | 33.4 (33.4 to 42.6) | ss_cold, 5 mA, 0.8 uF, 10 mohm |
+| no_capacitor_never_passes (core) | no latched pass with 100 pF | fail latched | all corners, TM at 25 us |
+| spread_good_count (core) | ≤ LIMIT − 2 = 3 exits at 7 mV edges, 2.5 mA | 2 | tt, 0.8 uF, 10 mohm, TM at 100 us |
+| spread_bad_count (core) | ≥ LIMIT + 2 = 7 exits at 13 mV edges, 1.5 mA | 17 | all corners, 40 nF, LIMIT 15 for the run |
+| bad_cap_mismatch_fails (core) | fail latched in every sample | 15 of 15 | 40 nF, 5 samples at each corner |
+| gate_pole_ratio (model) | ≥ 29 | 46.3 (46.3 to 58.7) | ss_cold, 5 mA, 0.8 uF, 10 mohm |
+| vin_strap_drop, vout_strap_drop (pass_stage.toml) | ≤ 5 mV at 5 mA | 0.783 mV, 0.815 mV | drawn layout, layout/straps.py |
+| gate_pole_5ma, gate_pole_0p1ma (pass_stage.toml) | ≥ 7.23 MHz, ≥ 261 kHz (20 × the highest crossover) | 21.5 MHz, 2.04 MHz | ff_hot, extracted stage and amplifier |
+| filter_time_constant (window_comp.toml) | 0.0905 to 0.160 us (the schematic's ± 10 %) | 0.101 to 0.146 us | ff_hot to ss_cold, the drawn filter alone |
 
-Four planted faults are caught in the same run: the sequencer's count wrapping (tests/faults/
-count_wraps.patch, the sequencer bench), the pass device at half its width (pass_width.patch, the
-dropout row), the diode Md at half its width (md_half_width.patch, the gate_pole_ratio row on the
-model) and one unit of the drawn amplifier's folding sinks strapped to the wrong sink
-(ea_sink_strap.patch, its LVS, in signoff/ea.toml).
+The straps (layout/straps.py on the drawn pass stage, the kit's typical sheet and via resistances):
+VIN 0.143 ohm and VOUT 0.139 ohm; at 20 mA into a short the highest current density is 0.88 mA/um
+(VIN) and 1.03 mA/um (VOUT) on Metal1 to Metal5 and 4.0 mA/um in the TopMetal1 feeds. The kit's
+electromigration limits are only in its PDF manuals, which no tool on this machine reads, so no row
+holds the density to them; they are to be checked by hand against the kit's layout rules.
+
+Planted faults, each in a copy: the VOUT monitor restarting the count after FIRE
+(tests/faults/trip_restarts.patch, the sequencer bench), the pass device at half its width in both
+views (pass_width.patch, the dropout row: 326.0 mV at ss_cold), one unit of the drawn amplifier's folding sinks
+strapped to the wrong sink (ea_sink_strap.patch, LVS, signoff/ea.toml), Mp's VOUT strap left out so
+that only Metal1 joins its fingers (pass_vout_strap_m1.patch, the drop row, 27.9 mV, by hand;
+signoff/pass_stage.toml), and the comparator's input pairs' second row typed BAAA
+(window_pair_order.patch, LVS, signoff/window_comp.toml) are caught. The diode Md at half its width
+in both views (md_half_width.patch) moves the model's gate pole ratio from 46.3 to 58.7 to 30.6 to
+38.4, above the row's 29 on the drawn stage, and is not caught: it is on signoff/pending.
 
 The drawn amplifier (signoff/ea.toml) also passes DRC and LVS (30 devices and 7 ports match), and
 the project's own reading of two kit rules (layout/rules.py), stricter than the kit's deck reads
 them: every part of an N+ area outside a well lies within 11.8 um of a contacted substrate tie
 (LU.b: 20 um), and no space beside a wide line on Metal1 to Metal5 or TopMetal2 is below the kit's
-wide-line spacing.
+wide-line spacing. The drawn pass stage (149.5 × 52.9 um, 11 devices and 10 ports match, 532 fF of
+wiring) and the drawn comparator (241.7 × 353.1 um, 90 devices; 3,080 fF) with the gate filter
+(61.8 × 57.2 um) pass DRC and LVS in their own configurations.
 
-What is not met is in signoff/pending, which CI prints: the PSRR stretch row (36.9 dB against 40),
-a stretch row that gates nothing.
+What is not met is in signoff/pending, which CI prints: the PSRR stretch row (36.7 dB against 40),
+a stretch row that gates nothing, and the fault md_half_width above.
 
 ### The loop's model
 
@@ -182,21 +199,26 @@ given, the pass stage alone (model/blocks/pass.sp: DC against VE, AC from VE to 
 test mode on and off), the amplifier alone (ea_dc.sp, ea_ac.sp: its line's diode, its output
 current against each input at eight line currents, its output impedance and gain, a step of its
 line's current) and the divider with the amplifier on its tap (div.sp), all on the kit's models
-with the extracted amplifier; model/fit.py fits the parameters (numpy, scipy) and refuses any fit
+with the drawn leaves extracted as the core's benches run them; model/fit.py fits the parameters (numpy, scipy) and refuses any fit
 worse than its bound. It then prints the model's own figures at 5 mA, 0.8 uF and 10 mohm (model/loop.sp)
 and, with COMPARE = 1, runs the whole core (model/step.sp) and the model (model/step_model.sp) on a
-4.5 to 5 mA step with 100 ns edges at reltol 1e-6. In the clean-clone CI run of e72f4fe (the model's
+4.5 to 5 mA step with 100 ns edges at reltol 1e-6. In the clean-clone CI run of 3e4d546 (the model's
 phase margin and gate pole with the test mode's loads, at 5 mA, 0.8 uF and 10 mohm):
 
 | corner | undershoot, transistors | model | error | model's phase margin | gate pole / crossover |
 |---|---|---|---|---|---|
-| tt | 0.3345 mV | 0.3121 mV | 6.7 % | 80.8 degrees | 37.3 |
-| ss_cold | 0.2879 mV | 0.2709 mV | 5.9 % | 80.1 degrees | 33.4 |
-| ff_hot | 0.4071 mV | 0.4001 mV | 1.7 % | 82.3 degrees | 42.6 |
+| tt | 0.3346 mV | 0.3121 mV | 6.7 % | 80.4 degrees | 51.5 |
+| ss_cold | 0.2880 mV | 0.2710 mV | 5.9 % | 79.8 degrees | 46.3 |
+| ff_hot | 0.4072 mV | 0.4001 mV | 1.8 % | 82.0 degrees | 58.7 |
 
+The gate pole over crossover was 33.4 to 42.6 with the pass stage's schematic (clean-clone CI of
+e72f4fe). G's wiring as drawn is 215 fF against the schematic's 200 fF estimate, so the rise is not
+the wiring's; its cause in the fit (the gate's capacitance as extracted, or the amplifier's output
+pole with the merged netlist) was not traced.
 The step is overdamped, so the undershoot is almost all the load regulation between 4.5 and 5 mA,
 and 0.8 and 1.2 uF give the same figures. The model's phase margin at 5 mA is 10 to 16 degrees
-above the loopgain bench's (64.5 to 70.7 degrees); doc/failures.md records what was found and tried.
+above the loopgain bench's (64.3 degrees and up in this run); doc/failures.md records what was found
+and tried.
 
 `make sweep-model` (doc/model_sweep.py) runs the test mode on the model over 15 capacitors from
 40 nF to 2 uF and 7 ESRs from 10 mohm to 1 ohm at tt, ss_cold and ff_hot (doc/model_sweep.csv and
@@ -255,30 +277,32 @@ whole script; three runs gave the same figures. The picture is from `make flow-p
 
 ### Where CI's time goes
 
-38 minutes in all on 8 cores (2,284 s) for e72f4fe, of which the regulator's spec check took
-2,064 s and its three faults 197 s, with `make sweep-model` beside it. The split below is from the
-clean-clone run of 2f1dbaf (32 minutes, 1,963 s; the regulator's sign-off 1,892 s; set-up, tests and
-the amplifier's own sign-off the other 71 s), before the model and flow benches came in: 454 ngspice
-runs, which took, summed over the cores: the top bench's 36 runs 6,850 s, of which the three with
-100 pF, whose loop oscillates for the whole run, took 866 to 1,132 s each and set the end of the
-run, the runs with the 40 nF part 135 to 490 s and the others 81 to 92 s; the load-step bench
-1,190 s; the window bench 1,170 s; the 240 accuracy runs 820 s; loop gain 620 s; the rest under
-300 s each. The model bench adds six runs of about 2 to 3 minutes and its fault and gate-pole row six
-more of about a minute and a half; the flow bench about a minute. Before the tester's clock moved
-into the sequencer's Verilog wrapper, each top run took about 530 s and the clean-clone CI run of
-5dafc32 took 55 minutes.
+22 minutes in all (1,340 s) for the clean-clone run of 3e4d546 on 8 cores, against 38 minutes for
+e72f4fe with one drawn leaf: signoff/ldo.toml 976 s (its rows 842 s, its three faults 135 s),
+signoff/window_comp.toml 291 s, signoff/pass_stage.toml 52 s and signoff/ea.toml 35 s, the set-up,
+the build (netlists, four layouts, three extractions, the model) and 113 tests the rest. Its 568
+ngspice and command runs took 8,650 s summed over the cores: the top bench's 51 runs 2,125 s, the
+window bench 1,951 s in signoff/window_comp.toml and 1,654 s in signoff/ldo.toml (60 runs each),
+load step 663 s, the model bench 620 s, loop gain 488 s, the 240 accuracy runs 414 s and the rest
+under 160 s each. The longest single run was 97 s (the top bench with 100 pF at ss_cold), against
+signoff's 30-minute time-out and the 7.5 minutes that CI allows one run, so no bench's time-out is
+raised. (Times from the run folders' files; the first run of the day, of d1b8a04, took 24.6
+minutes, its model bench stopping early.)
 
-The top bench then spent 205 us of start-up before TM in every run and ran to TM + 245 us whatever
-the verdict. Now the sequencer latches a bad part's fail as soon as its count passes LIMIT, or the
-VOUT monitor trips after FIRE; the deck ends a run 2 us after DONE has been read with VOUT above
-0.6 V; and the rows that read no start-up figure raise TM earlier: the 40 nF part's runs at 60 us
-(the deck's own default for badcap = 1), the 100 pF row at 25 us and the in-window spread rows at
-100 us (their `ttm` condition). Each condition of the top bench at tt, one run at a time, before
-(commit 282a766, `signoff sim signoff/ldo.toml top --corner tt -j 1`) and after (this tree, a
-configuration with that condition's row alone, `signoff sim ... top --corner tt -j 1`), on the
-schematic with the extracted amplifier. The machine was shared with other work (load 9 to 12 on
-8 cores), so the times are up to about twice an idle machine's, and the same run took 86 to 194 s
-on different occasions:
+Three changes made the time. First, the drawn leaves are simulated with their parallel fingers
+merged (layout/merge_fingers.py): Magic's netlists give one MOS instance a finger, 632 for the
+three merged leaves; with the amplifier's fingers alone the load-step bench ran 2.4 times slower,
+and with the pass stage's too the loop-gain bench about 24 times slower (tt, one core). Second, the sequencer latches a
+bad part's fail as soon as its count passes LIMIT, or the VOUT monitor trips after FIRE, and the
+deck ends a run 2 us after DONE has been read with VOUT above 0.6 V. Third, the rows that read no
+start-up figure raise TM earlier: the 40 nF part's runs at 60 us (the deck's own default for badcap
+= 1), the 100 pF row at 25 us and the in-window spread rows at 100 us (their `ttm` condition).
+Before these, the three top-bench runs with 100 pF took 866 to 1,132 s each (e72f4fe). Each
+condition of the top bench at tt, one run at a time, before (commit 282a766, `signoff sim
+signoff/ldo.toml top --corner tt -j 1`) and after the early verdict (a configuration with that
+condition's row alone), both on the schematic with the extracted amplifier before the fingers were
+merged, on a machine shared with other work (load 9 to 12 on 8 cores, so up to about twice an idle
+machine's times):
 
 | condition (rows) | simulated, before | before | simulated, after | after |
 |---|---|---|---|---|
@@ -296,21 +320,16 @@ on different occasions:
 | 100 pF (no_capacitor_never_passes) | 450 us | 1,083 s | 68 us | 172 s |
 | all twelve | | 3,031 s | | 1,112 s |
 
-The new row bad_cap_mismatch_fails adds 15 runs of the 40 nF part with mismatch (5 samples at each
-corner), 736 s in all on one core of the same machine (about 49 s each). At tt the twelve
-conditions and the row's five samples take about 1,360 s against 3,031 s, and the longest run 172 s (the
-100 pF part, 222 s in another run) against 1,083 s, well inside 7.5 minutes. The in-window parts still
-run their whole 200 us window after the 205 us start-up, so the 24 runs with 0.8 and 1.2 uF remain
-the bulk of the top bench: about 85 to 105 s each here. The whole CI has not been rerun on this
-tree; the drawn pass stage's extraction will add about 250 finger devices to every bench that
-includes the core.
+The in-window parts still run their whole 200 us window after the 205 us start-up, so their 24
+runs remain the bulk of the top bench.
 
 ![VOUT and G in the top bench at tt](doc/top_tt.png)
 
-The plot is from `make top` on this tree (schematic with the extracted amplifier): left the 1 uF
-part, which passes at the end of its window; right the 40 nF part with TM at 60 us, which latches
-its fail 16 us after FIRE, when its count passes LIMIT, and ends the run 2 us later. `make top` runs
-the two side by side: 92 s in all on the shared machine, the build already made.
+The plot is from `make top` on the drawn core (commit 2238a4b): left the 1 uF part, which passes
+at the end of its window; right the 40 nF part with TM at 60 us, which latches its fail 16 us after
+FIRE, when its count passes LIMIT, and ends the run 2 us later. `make setup top` on a fresh clone of
+3e4d546 with an empty HOME took 75 s in all on the idle machine, the build and the two runs side by
+side included.
 
 ## Getting started
 

@@ -102,12 +102,13 @@ What the test mode finds, over capacitors and ESR:
    lower TM, which clears DONE, PASS and COUNT. Nothing else clears a latched verdict.
 6. A part whose DONE has not risen 300 us after TM rose has failed, whatever PASS shows.
 
-The test takes, from TM rising, 240.4 us and the read for a good part, and for the 40 nF part 53.7 to
-56.7 us (DONE 13.3, 16.3 and 15.8 us after FIRE at ff_hot, tt and ss_cold; top bench, nominal, TM at
-60 us). With mismatch, DONE came 5.2 to 18.5 us after FIRE over 5 samples at each of tt, ss_cold and
-ff_hot (row bad_cap_mismatch_fails, signoff's own draw, `signoff sim` on the schematic with the
-extracted amplifier; doc/seed_run.md has more draws): under 60 us from TM in every sample, against
-the 240 us that the whole window took before the early verdict.
+The test takes, from TM rising, 240.4 us and the read for a good part, and for the 40 nF part 51.0 to
+56.7 us (DONE 10.6, 16.3 and 15.9 us after FIRE at ff_hot, tt and ss_cold; top bench, nominal, TM at
+60 us, the drawn core, clean-clone CI of 3e4d546). With mismatch, DONE came 6.1 to 17.9 us after FIRE
+over 5 samples at each of tt, ss_cold and ff_hot (row bad_cap_mismatch_fails in the same run; four
+of the fifteen latched by the monitor's trip with a count of 0, the others by the count passing
+LIMIT) and 4.9 to 18.1 us over 45 more samples (doc/seed_run.md, `make seeds`): under 60 us from TM
+in every sample, against the 240 us that the whole window took before the early verdict.
 
 LIMIT is 5. In the top bench the in-window parts count 0 or 1 exit at tt, ss_cold and ff_hot with
 the nominal window. Counted on the same transients against edges of 7 mV and with the sink 25 % high
@@ -115,11 +116,10 @@ the nominal window. Counted on the same transients against edges of 7 mV and wit
 at all three corners with the nominal window. With LIMIT set to 15 for the run, so that the count
 goes on, it counts 17 exits against 13 mV edges with the sink 25 % low (1.5 mA) before its early
 fail at 16, at each of the three corners (spread_bad_count). These counts come from the top bench
-(schematic with the extracted amplifier): the in-window parts' from the CI run named in the README
-(TM at 205 us) and again at tt and ss_cold with TM at 100 us, as the spread rows now run, with the
-same counts; the 40 nF part's from `signoff sim` runs of the early verdict. Over capacitors at tt
+on the drawn core in the clean-clone CI run of 3e4d546 (the spread rows with TM at 100 us). Over
+capacitors at tt
 with 0.15 ohm, the earlier sequencer's full-window count failed 40 to 100 nF and passed 150 nF and
-above (doc/capacitor_sweep.png): the test finds a part some ten or more times too small, not a part
+above (doc/capacitor_sweep.png, schematic with the extracted amplifier): the test finds a part some ten or more times too small, not a part
 just outside the 0.8 to 1.2 uF window.
 
 The logic is supplied from VOUT, and its flops hold their state down to 0.5 V. Until FIRE, a

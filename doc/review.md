@@ -30,8 +30,8 @@ README; other runs are named where they are given.
 
 | id | fix | run or test | printed |
 |---|---|---|---|
-| S3 | The VOUT monitor restarts the sequence only until FIRE; once FIRE has risen its trip clears PASS at once and latches DONE, which only TM low clears; the count stops and the fail is latched on the clock at which COUNT passes LIMIT (rtl/sequencer.sv) | the sequencer's self-checking bench (early fail, a trip after FIRE, also after a pass, TM low clearing a latched verdict, a restart before FIRE, supply loss with the worst flop states) and reset test; the row bad_cap_mismatch_fails (the 40 nF part with mismatch, 5 samples at each of tt, ss_cold and ff_hot) in CI; `make seeds` (doc/seed_run.md); the crossings (doc/crossings.md) | @S3_PRINTED@ |
-| S4 | The early verdict ends a bad part's run a few microseconds after FIRE; the top bench ends each run 2 us after DONE has been read; rows that read no start-up figure raise TM earlier (the 40 nF part at 60 us, 100 pF at 25 us, the in-window spread rows at 100 us); the core's benches run the drawn leaves with their fingers merged (layout/merge_fingers.py) | the clean-clone CI run named in the README, its time and its longest ngspice run | @S4_PRINTED@ |
+| S3 | The VOUT monitor restarts the sequence only until FIRE; once FIRE has risen its trip clears PASS at once and latches DONE, which only TM low clears; the count stops and the fail is latched on the clock at which COUNT passes LIMIT (rtl/sequencer.sv) | the sequencer's self-checking bench (early fail, a trip after FIRE, also after a pass, TM low clearing a latched verdict, a restart before FIRE, supply loss with the worst flop states) and reset test; the row bad_cap_mismatch_fails (the 40 nF part with mismatch, 5 samples at each of tt, ss_cold and ff_hot) in CI; `make seeds` (doc/seed_run.md); the crossings (doc/crossings.md) | sequencer bench 0 failures and reset test 0 unknown outputs (clean-clone CI of 3e4d546); bad_cap_mismatch_fails: 15 of 15 samples latched the fail in the same run, DONE 6.1 to 17.9 us after FIRE, four by the monitor's trip with a count of 0 and the others by the count passing LIMIT; `make seeds` on the drawn core: 45 of 45; the crossings on the drawn core: the 40 nF part latched its fail at all ten |
+| S4 | The early verdict ends a bad part's run a few microseconds after FIRE; the top bench ends each run 2 us after DONE has been read; rows that read no start-up figure raise TM earlier (the 40 nF part at 60 us, 100 pF at 25 us, the in-window spread rows at 100 us); the core's benches run the drawn leaves with their fingers merged (layout/merge_fingers.py) | the clean-clone CI run named in the README, its time and its longest ngspice run | 22 minutes (1,340 s) on 8 cores for 3e4d546, against 38 minutes for e72f4fe; the longest ngspice run 97 s (100 pF at ss_cold) against 1,132 s before and the 7.5 minutes allowed; `make setup top` on a fresh clone 75 s, against 1,672 s |
 
 ## Repairs after the review of 605848c
 
