@@ -90,8 +90,8 @@ four leaves (bias, divider, step sink, VOUT monitor) are simulated from their sc
 
 ## Results
 
-Every figure is from `bash .ci/run` on a clean clone of commit 3e4d546 (2026-12-26, 8 cores, an
-idle machine but for one single-threaded ngspice run of other work; 22 minutes), whose `signoff run`
+Every figure is from `bash .ci/run` on a clean clone of commit 3e4d546 (2026-12-26, 8 cores, with at
+most one single-threaded ngspice run of other work beside it; 22 minutes), whose `signoff run`
 ended SIGNOFF PASS on signoff/ea.toml, signoff/pass_stage.toml and signoff/window_comp.toml and
 SIGNOFF OPEN on signoff/ldo.toml, every row met and the one open item the fault md_half_width,
 which is on signoff/pending (below). Each figure is the worst over the row's conditions at tt, ss_cold (ss, 1.6 V, −20 C) and
