@@ -1,6 +1,11 @@
 * gate filter alone: its time constant from a 10 mV step of G
 * G steps from 1.0 V, about the pass gate's level, by 10 mV, the window's edge; GF's 63.2 % point
 * after the step is the time constant of R1 with C1 and GF's wiring, without the comparator's input.
+* G is driven by a voltage step: in the core it is the pass gate, whose own impedance, about 1/gm of
+* the diode Md (1 kohm or so at 5 mA), is 1 % of R1. GF's next stage, the comparator's pair, is left
+* off on purpose: its source follows G, so a step reaches GF through the pair's capacitance at once
+* and no time constant can be read (doc/failures.md); the window bench runs the filter into the
+* drawn comparator.
 .param tstep=1u
 
 vin vin 0 {vdd}

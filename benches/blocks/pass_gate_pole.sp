@@ -2,7 +2,8 @@
 * The drawn amplifier and the drawn pass stage (with its measured straps) as the core joins them. The
 * bias cell's currents are sources at the values it sets (cells/bias.sch: the amplifier's 10 nA
 * floor into IAD beside Mcp's copy, 1 uA of clamp reference into ICL, 0.14 uA into the replica), EN is
-* high, and the divider's ratio is ideal; none of those cells is drawn. G carries only the pass
+* high, and the divider is two plain resistors of its ratio and its 240 kohm; none of those cells is
+* drawn. G carries only the pass
 * stage's devices and wiring: the test mode's loads on it are the model's (gate_pole_ratio in
 * signoff/ldo.toml). The loop is closed for the operating point through 1 Mohm from the divider's tap
 * to the amplifier's input, which 1 F holds at AC ground, so that at AC the amplifier drives VE
@@ -21,11 +22,12 @@ Irf vin vrf 0.14u
 Venv env 0 {vdd}
 Venb enb 0 0
 
-* AMPLIFIER, PASS STAGE AND THE DIVIDER'S RATIO
+* AMPLIFIER, PASS STAGE AND THE DIVIDER
 xea vin 0 vref fby ve vrf iad ea
 xpass vin_array 0 ve g vout_array iad icl vrf env enb pass_stage
 xstraps vin vin_array vout vout_array pass_straps
-Ediv fbx 0 vout 0 0.5
+Rdivh vout fbx 120k
+Rdivl fbx 0 120k
 Rdc fbx fby 1meg
 Cac fby 0 1
 
@@ -45,7 +47,12 @@ ac dec 40 1k 1g
 let h = db(v(g)/v(ve))
 meas ac h_ref find h at=10k
 let h3 = h - h_ref + 3
-meas ac gate_pole_hz when h3=0 fall=1
+* a failed meas keeps its old value: the pole is primed with an impossible one and printed only if found
+let pole = -1
+meas ac pole when h3=0 fall=1
+if pole gt 0
+  echo "gate_pole_hz = $&pole"
+end
 wrdata gate_pole.dat h
 .endc
 .end

@@ -150,7 +150,7 @@ The project's own rows, in signoff/ldo.toml, signoff/pass_stage.toml and signoff
 | bad_cap_mismatch_fails (core) | fail latched in every sample | 15 of 15 | 40 nF, 5 samples at each corner |
 | gate_pole_ratio (model) | ≥ 29 | 46.3 (46.3 to 58.7) | ss_cold, 5 mA, 0.8 uF, 10 mohm |
 | vin_strap_drop, vout_strap_drop (pass_stage.toml) | ≤ 5 mV at 5 mA | 0.783 mV, 0.815 mV | drawn layout, layout/straps.py |
-| gate_pole_5ma, gate_pole_0p1ma (pass_stage.toml) | ≥ 7.23 MHz, ≥ 261 kHz (20 × the highest crossover) | 21.5 MHz, 2.04 MHz | ff_hot, extracted stage and amplifier |
+| gate_pole_5ma, gate_pole_0p1ma (pass_stage.toml) | ≥ 7.23 MHz, ≥ 261 kHz (20 × the highest crossover) | 21.5 MHz, 2.12 MHz | ff_hot, extracted stage and amplifier |
 | filter_time_constant (window_comp.toml) | 0.0905 to 0.160 us (the schematic's ± 10 %) | 0.101 to 0.146 us | ff_hot to ss_cold, the drawn filter alone |
 
 The straps (layout/straps.py on the drawn pass stage, the kit's typical sheet and via resistances):
@@ -358,7 +358,8 @@ bench at the model's boundary (doc/model_sweep.csv and .png, doc/model_boundary.
 check`, `make plots` draws the datasheet's curves from the sign-off run's folders and `make
 characteristics RUN_NAME="..."` writes its table (doc/characteristics.md). `make gds` draws the
 four drawn leaves into build/gds/ and the pass stage's straps into build/cells/pass_straps.spice;
-`make merged` extracts the amplifier, the pass stage and the comparator (`signoff extract`) and
+`make pictures` draws doc/ea_layout.png, doc/pass_stage_layout.png and doc/window_comp_layout.png
+(layout/picture.py); `make merged` extracts the amplifier, the pass stage and the comparator (`signoff extract`) and
 merges their fingers into build/merged/. `make flow` takes the sequencer through the stock OpenROAD flow and
 prints its figures, and `make flow-picture` then draws doc/sequencer_layout.png.
 
