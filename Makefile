@@ -128,28 +128,20 @@ clean:
 # kit's PCells; KLayout's Python module runs them. layout/straps.py reads the pass stage's VIN and
 # VOUT straps' resistance from its GDS into the subcircuit pass_straps
 # (build/cells/pass_straps.spice), which cells/ldo_core.spice includes.
-.PHONY: gds merged
+.PHONY: gds merged pictures
 gds: $(BUILD)/gds/ea.gds $(BUILD)/gds/pass_stage.gds $(BUILD)/cells/pass_straps.spice \
 	$(BUILD)/gds/window_comp.gds $(BUILD)/gds/gate_filter.gds
 
-$(BUILD)/gds/ea.gds: layout/ea.py layout/primitives.py
+$(BUILD)/gds/%.gds: layout/%.py layout/primitives.py
 	@mkdir -p $(BUILD)/gds
-	$${PYTHON_EXE:-python3} layout/ea.py $@
-
-$(BUILD)/gds/pass_stage.gds: layout/pass_stage.py layout/primitives.py
-	@mkdir -p $(BUILD)/gds
-	$${PYTHON_EXE:-python3} layout/pass_stage.py $@
+	$${PYTHON_EXE:-python3} layout/$*.py $@
 
 $(BUILD)/cells/pass_straps.spice: $(BUILD)/gds/pass_stage.gds layout/straps.py
 	$(PYTHON) layout/straps.py $< --spice $@
 
-$(BUILD)/gds/window_comp.gds: layout/window_comp.py layout/primitives.py
-	@mkdir -p $(BUILD)/gds
-	$${PYTHON_EXE:-python3} layout/window_comp.py $@
-
-$(BUILD)/gds/gate_filter.gds: layout/gate_filter.py layout/primitives.py
-	@mkdir -p $(BUILD)/gds
-	$${PYTHON_EXE:-python3} layout/gate_filter.py $@
+# doc/CELL_layout.png for each drawn leaf that the README shows (layout/picture.py)
+pictures: gds
+	for cell in ea pass_stage window_comp; do $${PYTHON_EXE:-python3} layout/picture.py $$cell || exit 1; done
 
 # The core's benches simulate each drawn leaf as Magic extracts it (`signoff extract`, one MOS
 # instance a finger) with its parallel fingers merged into one device each (layout/merge_fingers.py);

@@ -282,17 +282,9 @@ res_jumpers = [("VREF", BAR_X - 0.28, bars[0] + 1.0, 1), ("vrefi", BAR_X - 1.5, 
 
 # CAPACITORS: top plate through TopMetal1 to a stack beside it, bottom plate through a Metal5 tab
 def capacitor(net, side, x, y):
-    cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"})
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    box("Metal5", x - 0.6, y - 2.6, x + 2.4, y - 0.6)
-    via_stack(x + 0.9, y - 1.6, 3, 5)
-    res_jumpers.append(("VSS", x + 0.9, y - 1.6, 3))
-    sx, sy = x - 2.6, y + 2.0
-    via_stack(sx, sy, 3, 5)
-    box("Metal5", sx - 0.31, sy - 0.31, sx + 0.31, sy + 0.31)
-    box("TopVia1", sx - 0.21, sy - 0.21, sx + 0.21, sy + 0.21)
-    box("TopMetal1", sx - 0.82, sy - 0.82, x + 3.0, sy + 0.82)
-    res_jumpers.append((net, sx, sy, 3))
+    (bx, by), (tx, ty) = canvas.cmim(side, x, y)
+    res_jumpers.append(("VSS", bx, by, 3))
+    res_jumpers.append((net, tx, ty, 3))
     return x + side + 0.6
 
 

@@ -322,17 +322,9 @@ box("NWell", P_LEFT - WELL, P_BOTTOM_STRIP[0] - WELL, P_RIGHT + WELL, P_TOP_STRI
 
 # CREP: 26 um square of MIM on VRF, right of both rings; its top plate through TopMetal1 to a stack
 def capacitor(net, side, x, y):
-    cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"})
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    box("Metal5", x - 0.6, y - 2.6, x + 2.4, y - 0.6)
-    via_stack(x + 0.9, y - 1.6, 3, 5)
-    jumpers.append(("VSS", x + 0.9, y - 1.6, 3))
-    sx, sy = x - 2.6, y + 2.0
-    via_stack(sx, sy, 3, 5)
-    box("Metal5", sx - 0.31, sy - 0.31, sx + 0.31, sy + 0.31)
-    box("TopVia1", sx - 0.21, sy - 0.21, sx + 0.21, sy + 0.21)
-    box("TopMetal1", sx - 0.82, sy - 0.82, x + 3.0, sy + 0.82)
-    jumpers.append((net, sx, sy, 3))
+    (bx, by), (tx, ty) = canvas.cmim(side, x, y)
+    jumpers.append(("VSS", bx, by, 3))
+    jumpers.append((net, tx, ty, 3))
 
 
 CAP_X = max(NMOS_RIGHT, P_RIGHT + WELL) + 5.0

@@ -76,6 +76,21 @@ class Canvas:
             self.tap(kind, x0, low, x0 + TAP, high)
             self.tap(kind, x1 - TAP, low, x1, high)
 
+    def cmim(self, side, x, y):
+        """A square cap_cmim with its lower left at (x, y): the bottom plate out through a Metal5 tab
+        to a stack down to Metal3 below it, the top plate through TopMetal1 to a stack down to Metal3
+        on its left. Returns the two stacks' points, (bottom, top), for the script's own straps."""
+        cell = self.layout.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"})
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        self.box("Metal5", x - 0.6, y - 2.6, x + 2.4, y - 0.6)
+        self.via_stack(x + 0.9, y - 1.6, 3, 5)
+        sx, sy = x - 2.6, y + 2.0
+        self.via_stack(sx, sy, 3, 5)
+        self.box("Metal5", sx - 0.31, sy - 0.31, sx + 0.31, sy + 0.31)
+        self.box("TopVia1", sx - 0.21, sy - 0.21, sx + 0.21, sy + 0.21)
+        self.box("TopMetal1", sx - 0.82, sy - 0.82, x + 3.0, sy + 0.82)
+        return (x + 0.9, y - 1.6), (sx, sy)
+
     def write(self, target):
         os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
         self.layout.write(target)

@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 import xml.etree.ElementTree as ElementTree
 
@@ -27,23 +28,24 @@ class RuleError(Exception):
     pass
 
 
-def kit_layers(table=LAYER_TABLE):
-    # The kit's stream map (sg13g2.map) lists only the routing layers, so the names come from its
-    # KLayout layer table, which holds every drawn layer.
+def kit_layers(table=LAYER_TABLE, needed=NEEDED, error=RuleError):
+    """The layer and datatype of each name in needed, from the kit's KLayout layer table (its stream
+    map, sg13g2.map, lists only the routing layers); layout/straps.py reads its own layers here too,
+    raising its own error."""
     try:
         root = ElementTree.parse(table).getroot()
-    except (OSError, ElementTree.ParseError) as error:
-        raise RuleError(f"cannot read the kit's layer table {table}: {error}")
+    except (OSError, ElementTree.ParseError) as problem:
+        raise error(f"cannot read the kit's layer table {table}: {problem}")
     numbers = {}
     for entry in root.iter("properties"):
         name, source = entry.findtext("name"), entry.findtext("source")
-        if name and source and "/" in source:
-            layer, datatype = source.split("/")
+        if name and source and re.fullmatch(r"\d+/\d+", source.split("@")[0]):
+            layer, datatype = source.split("@")[0].split("/")
             numbers[name] = (int(layer), int(datatype))
-    missing = [name for name in NEEDED if name not in numbers]
+    missing = [name for name in needed if name not in numbers]
     if missing:
-        raise RuleError(f"{table} has no {', '.join(missing)}")
-    return {name: numbers[name] for name in NEEDED}
+        raise error(f"{table} has no {', '.join(missing)}")
+    return {name: numbers[name] for name in needed}
 
 
 def read_gds(path, numbers, netlist=None):

@@ -22,13 +22,14 @@ import math
 import os
 import re
 import sys
-import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
 import numpy as np
 from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import connected_components
 from scipy.sparse.linalg import spsolve
+
+import rules  # noqa: E402  (layout/, beside this script: the kit's layer table)
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech")
 LAYER_TABLE = os.path.join(KIT, "klayout/tech/sg13g2.lyp")
@@ -45,22 +46,9 @@ class StrapError(Exception):
 
 # THE KIT'S FILES
 def kit_layers(table=LAYER_TABLE):
-    try:
-        root = ElementTree.parse(table).getroot()
-    except (OSError, ElementTree.ParseError) as error:
-        raise StrapError(f"cannot read the kit's layer table {table}: {error}")
-    numbers = {}
-    for entry in root.iter("properties"):
-        name, source = entry.findtext("name"), entry.findtext("source")
-        if name and source and re.fullmatch(r"\d+/\d+", source.split("@")[0]):
-            layer, datatype = source.split("@")[0].split("/")
-            numbers[name] = (int(layer), int(datatype))
     needed = [f"{m}.{kind}" for m in METALS for kind in ("drawing", "pin", "text")]
     needed += [f"{v}.drawing" for v in VIAS] + ["Activ.drawing", "pSD.drawing"]
-    missing = [name for name in needed if name not in numbers]
-    if missing:
-        raise StrapError(f"{table} has no {', '.join(missing)}")
-    return numbers
+    return rules.kit_layers(table, needed, StrapError)
 
 
 def kit_resistances(path=ITF):

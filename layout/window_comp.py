@@ -130,21 +130,12 @@ class Capacitor:
     def __init__(self, net, side):
         self.name, self.net, self.side = "CR", net, side
         self.gates, self.stripes, self.body = [], [net, "VSS"], None
-        self.cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"})
         self.width, self.height = side + 3.5, side + 0.6
 
     def place(self, x, y, row, tap_to):
-        x += 3.5
-        top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(x, y)))
-        box("Metal5", x - 0.6, y - 2.6, x + 2.4, y - 0.6)
-        via_stack(x + 0.9, y - 1.6, 3, 5)
-        jumpers.append((row, "upper", "VSS", x + 0.9, y - 1.6, 3))
-        sx, sy = x - 2.6, y + 2.0
-        via_stack(sx, sy, 3, 5)
-        box("Metal5", sx - 0.31, sy - 0.31, sx + 0.31, sy + 0.31)
-        box("TopVia1", sx - 0.21, sy - 0.21, sx + 0.21, sy + 0.21)
-        box("TopMetal1", sx - 0.82, sy - 0.82, x + 3.0, sy + 0.82)
-        jumpers.append((row, "upper", self.net, sx, sy, 3))
+        (bx, by), (tx, ty) = canvas.cmim(self.side, x + 3.5, y)
+        jumpers.append((row, "upper", "VSS", bx, by, 3))
+        jumpers.append((row, "upper", self.net, tx, ty, 3))
 
 
 OUT = {"H": "HI", "L": "LO"}
