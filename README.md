@@ -94,7 +94,9 @@ Every figure is from `bash .ci/run` on a clean clone of commit 3e4d546 (2026-12-
 most one single-threaded ngspice run of other work beside it; 22 minutes), whose `signoff run`
 ended SIGNOFF PASS on signoff/ea.toml, signoff/pass_stage.toml and signoff/window_comp.toml and
 SIGNOFF OPEN on signoff/ldo.toml, every row met and the one open item the fault md_half_width,
-which is on signoff/pending (below). Each figure is the worst over the row's conditions at tt, ss_cold (ss, 1.6 V, −20 C) and
+which is on signoff/pending (below). A clean-clone run of 17ed817, after the review's mends (the
+gate-pole bench's divider as resistors, shared layout helpers), took 21 minutes with the same four
+verdicts and the same figures but the pass stage's gate pole at 0.1 mA (2.12 MHz, was 2.04 MHz). Each figure is the worst over the row's conditions at tt, ss_cold (ss, 1.6 V, −20 C) and
 ff_hot (ff, 1.8 V, 110 C), some rows also at 110 C and 1.6 V, −20 C and 1.8 V. Rows marked "core"
 come from a bench that includes the core, so ngspice simulates the four drawn leaves' extracted
 layouts (capacitance only, fingers merged, the pass stage's straps as measured on its GDS) with the
