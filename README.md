@@ -123,7 +123,7 @@ signoff/ea.toml with its typical value, generated from the same run.
 | window_lower_edge (drawn comparator) | −13 to −7 mV, mean ± 3σ | −11.62 to −8.29 mV | ff_hot, 20 samples |
 | regulation_typical (core) | 1.176 to 1.224 V | 1.2045 V | tt |
 | regulation (core) | 1.176 to 1.224 V | 1.2034 to 1.2065 V | all corners |
-| startup_time (core) | ≤ 200 us | 88.0 us | ss_cold, 1.2 uF, 10 mohm |
+| startup_time (core) | ≤ 200 us | 88.0 us | ss_cold, 1.2 uF, 10 mohm, EN rising after VIN has settled |
 | startup_peak (core) | ≤ 1.32 V | 1.2065 V | ff_hot, 0.8 uF |
 | testmode_passes, testmode_count (core) | pass, count error ≤ 1 | pass, error 0 | all corners, 0.8 and 1.2 uF, 10 and 300 mohm |
 | testmode_fails_bad_cap, testmode_count_bad_cap (core) | fail, count error ≤ 1 | fail latched, count 6, error 1 | all corners, 40 nF |
@@ -139,8 +139,8 @@ The project's own rows, in signoff/ldo.toml, signoff/pass_stage.toml and signoff
 | sink_current | 1.5 to 2.5 mA | 1.80 to 2.10 mA | step_sink bench, all corners |
 | sink_rise, sink_fall | 50 to 200 ns | 62.3 to 78.3 ns, 71.5 to 79.4 ns | step_sink bench, all corners |
 | step_in_circuit (core) | 1.5 to 2.5 mA | 1.84 to 2.14 mA | top bench, all corners |
-| startup_loaded_time, startup_loaded_peak (core) | ≤ 200 us, ≤ 1.32 V | 100.1 us, 1.196 V | ss_cold, 240 ohm |
-| startup_loaded_cold_high_supply (core) | ≤ 200 us | 86.0 us | ss_cold at −20 C, 1.8 V, 240 ohm |
+| startup_loaded_time, startup_loaded_peak (core) | ≤ 200 us, ≤ 1.32 V | 100.1 us, 1.196 V | ss_cold, 240 ohm, EN rising after VIN has settled |
+| startup_loaded_cold_high_supply (core) | ≤ 200 us | 86.0 us | ss_cold at −20 C, 1.8 V, 240 ohm, EN rising after VIN has settled |
 | dropout_cold_high_supply (core) | ≤ 300 mV | 222.9 mV | ss_cold at 1.8 V, sweep from 2.0 V |
 | continuity_with_capacitor (core) | ≤ 1 mV in 20 us | 0.050 mV | ff_hot, 0.8 uF |
 | continuity_without_capacitor (core) | ≥ 100 mV in 20 us | 157.5 mV | ff_hot, 100 pF |

@@ -21,7 +21,7 @@ amplifier" are from runs made before the other three were drawn.
 | VOUT | output | 1.2 V | regulated output, 0.1 to 5 mA |
 | VREF | input | 0.6 V | reference, into a MOS gate only |
 | IBIAS | input | about 0.7 V | 1 uA sourced into the pin |
-| EN | input | VIN | high (at least 1.1 V) turns the regulator on |
+| EN | input | VIN | high (at least 1.1 V) turns the regulator on; raise it after VIN has settled |
 | TM | input | 1.2 V | test mode; low holds the sequencer in reset and the comparator, filter and sink off |
 | CLK | input | 1.2 V | 10 MHz tester clock, needed in test mode only |
 | LIMIT[3:0] | input | 1.2 V | highest exit count that still passes |
@@ -167,6 +167,10 @@ The 0.1 to 5 mA step in 100 ns with 0.8 uF and 10 mohm, loadstep bench, the same
 ![Start-up](curve_startup.png)
 
 Start-up from EN rising into 240 ohm with 0.8 uF and 10 mohm, startup bench: within 2 % after 61.7 to 70.5 us.
+
+The start-up time is from EN rising after VIN has settled. With EN tied to VIN, or rising during
+the supply ramp, the start-up kick runs out during the ramp and VOUT reaches regulation far later
+than 200 us.
 
 ![Supply rejection](curve_psrr.png)
 
